@@ -1,0 +1,43 @@
+# Readout front end: characterisation, tests and sign-off
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := ac noise compression power startup link wake
+PYTHON ?= python3
+
+.PHONY: all characterise rtl logic-test unit-test signoff test clean
+
+all: characterise
+
+# Typical-corner characterisation of the whole circuit
+characterise: rtl
+	@mkdir -p build
+	@for bench in $(BENCHES); do \
+	  signoff sim signoff/readout.toml $$bench --corner tt || exit 1; \
+	done | tee build/characterise.log | grep -E '^(row|[a-z_]+ tt:)'
+
+rtl: build/rtl/readout_ctrl.vvp
+
+build/rtl/readout_ctrl.vvp: rtl/readout_ctrl.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+build/rtl/readout_ctrl_tb: rtl/readout_ctrl.sv tb/readout_ctrl_tb.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+logic-test: build/rtl/readout_ctrl_tb
+	vvp -n $<
+
+unit-test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+test: rtl logic-test unit-test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,29 @@
+* Readout front end, top level
+
+.subckt readout vdd vss en en_idet det outp outn
+
+xbias vdd vss en ib_det ib_ftd ib_g1 ib_g2 ib_g3 ib_sf vb vcm bias_gen
+xdet vdd vss en_idet ib_det det gate vbq det_bias
+xftd vdd vss ib_ftd gate vb vbq vcm a1p a1n ftd_stage
+xg1 vdd vss ib_g1 a1p a1n a2p a2n gain_stage
+xg2 vdd vss ib_g2 a2p a2n a3p a3n gain_stage
+xg3 vdd vss ib_g3 a3p a3n a4p a4n gain_stage
+xsf vdd vss ib_sf a4p a4n outp outn sf_buffer
+
+* Wire loads, estimated from the floorplan: blocks abut in a row about 40 um
+* apart, about 0.2 fF/um of metal 2 with its neighbours, and twice that on the
+* output route to the next block's edge.
+cw_det det vss 8f
+cw_gate gate vss 6f
+cw_a1p a1p vss 8f
+cw_a1n a1n vss 8f
+cw_a2p a2p vss 8f
+cw_a2n a2n vss 8f
+cw_a3p a3p vss 8f
+cw_a3n a3n vss 8f
+cw_a4p a4p vss 8f
+cw_a4n a4n vss 8f
+cw_outp outp vss 20f
+cw_outn outn vss 20f
+
+.ends readout

@@ -1,0 +1,308 @@
+"""Known-answer tests of the measurement scripts."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import bits  # noqa: E402
+import compress  # noqa: E402
+import prbs  # noqa: E402
+import settle  # noqa: E402
+import wave  # noqa: E402
+
+
+def write_wave(path, time, **columns):
+    names = ["time", *columns]
+    rows = np.column_stack([time, *columns.values()])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+    return path
+
+
+def run(script, *args):
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / script), *map(str, args)], capture_output=True, text=True)
+
+
+def figures(text):
+    return {line.split("=")[0].strip(): float(line.split("=")[1]) for line in text.splitlines() if "=" in line}
+
+
+# Waveform reader
+
+def test_missing_file_fails(tmp_path):
+    done = run("bits.py", tmp_path / "none.txt", "--window", "0:0:10", "--vin-pp", "2e-3")
+    assert done.returncode != 0
+    assert "cannot read" in done.stderr
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "garbled.txt"
+    path.write_text("time vout\n0 0\n1e-9 abc\n")
+    done = run("bits.py", path, "--window", "0:0:1", "--vin-pp", "2e-3")
+    assert done.returncode != 0
+    assert "not a number" in done.stderr
+
+
+def test_missing_column_fails(tmp_path):
+    path = write_wave(tmp_path / "w.txt", np.arange(5.0), vin=np.zeros(5))
+    with pytest.raises(wave.WaveError, match="no column vout"):
+        wave.read(path, ["vout"])
+
+
+# PRBS
+
+def test_prbs7_period_and_balance():
+    bits = prbs.prbs7(254)
+    assert bits[:127] == bits[127:]
+    assert sum(bits[:127]) == 64
+    assert bits[:8] == [1, 1, 1, 1, 1, 1, 1, 0]
+
+
+def test_pwl_starts_at_the_mean():
+    points = prbs.pwl_points(prbs.prbs7(127), [10.0], 1.0, 0.1)
+    assert points[0][1] == pytest.approx(0.5 / 127)
+    assert points[2] == (pytest.approx(10.1), 0.5)
+    assert points[-1][1] == pytest.approx(0.5 / 127)
+
+
+def test_pwl_bursts_must_not_overlap():
+    with pytest.raises(ValueError, match="overlaps"):
+        prbs.pwl_points(prbs.prbs7(10), [10.0, 15.0], 1.0, 0.1)
+
+
+# Bit checker
+
+def stream(bits_list, start_ns, delay_ns, swing, offset=0.0, step_at_ns=None, step=0.0, length_ns=None):
+    """An NRZ output with the given delay, offset and an optional baseline step."""
+    time = np.arange(0.0, length_ns or start_ns + len(bits_list) + 5.0, 0.01)
+    index = np.floor((time - start_ns - delay_ns)).astype(int)
+    level = np.where((index >= 0) & (index < len(bits_list)),
+                     np.array(bits_list + [0])[np.clip(index, 0, len(bits_list))] - 0.5, 0.0)
+    out = swing * level + offset
+    if step_at_ns is not None:
+        out = out + np.where(time >= step_at_ns, step, 0.0)
+    return time, out
+
+
+def test_clean_stream_has_no_errors():
+    pattern = prbs.prbs7(381)
+    time, out = stream(pattern, 20.0, 0.37, 0.08)
+    centres, expected = bits.counted_bits([(20.0, 254, 127)], 1.0)
+    errors, delay, mean, threshold = bits.check(time, out, centres, expected, 2e-3, 1.0, 2.0)
+    assert errors == 0
+    assert delay == pytest.approx(0.37, abs=0.05)
+    assert threshold == pytest.approx(2e-3 * 19.953 / 4, rel=1e-3)
+
+
+def test_inverted_stream_fails_every_bit():
+    pattern = prbs.prbs7(381)
+    time, out = stream(pattern, 20.0, 0.2, -0.08)
+    centres, expected = bits.counted_bits([(20.0, 254, 127)], 1.0)
+    errors, *_ = bits.check(time, out, centres, expected, 2e-3, 1.0, 0.9)
+    assert errors >= 60
+
+
+def test_half_swing_fails_and_double_passes():
+    # 26 dB of 2 mVpp is 39.9 mVpp; a bit needs 10 mV beyond the mean
+    pattern = prbs.prbs7(381)
+    centres, expected = bits.counted_bits([(20.0, 254, 127)], 1.0)
+    time, small = stream(pattern, 20.0, 0.3, 0.019)
+    assert bits.check(time, small, centres, expected, 2e-3, 1.0, 2.0)[0] == 127
+    time, large = stream(pattern, 20.0, 0.3, 0.04)
+    assert bits.check(time, large, centres, expected, 2e-3, 1.0, 2.0)[0] == 0
+
+
+def test_baseline_step_in_counted_bits_gives_errors():
+    pattern = prbs.prbs7(381)
+    centres, expected = bits.counted_bits([(20.0, 254, 127)], 1.0)
+    time, out = stream(pattern, 20.0, 0.3, 0.04, step_at_ns=20.0 + 254 + 64, step=0.05)
+    errors, *_ = bits.check(time, out, centres, expected, 2e-3, 1.0, 2.0)
+    assert 40 < errors < 90
+
+
+def test_baseline_step_in_lead_in_is_ignored():
+    pattern = prbs.prbs7(381)
+    centres, expected = bits.counted_bits([(20.0, 254, 127)], 1.0)
+    time, out = stream(pattern, 20.0, 0.3, 0.04, step_at_ns=100.0, step=0.05)
+    assert bits.check(time, out, centres, expected, 2e-3, 1.0, 2.0)[0] == 0
+
+
+def test_ready_low_makes_counted_bits_wrong(tmp_path):
+    pattern = prbs.prbs7(381)
+    time, out = stream(pattern, 20.0, 0.3, 0.08)
+    ready = np.where(time > 20.0 + 254 + 100, 1.8, 0.0)
+    path = write_wave(tmp_path / "w.txt", time * 1e-9, vout=out, ready=ready)
+    done = run("bits.py", path, "--ready", "ready", "--window", "20:254:127", "--vin-pp", "2e-3")
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["errors"] == 100
+
+
+def test_short_waveform_fails(tmp_path):
+    pattern = prbs.prbs7(381)
+    time, out = stream(pattern, 20.0, 0.3, 0.08, length_ns=300.0)
+    path = write_wave(tmp_path / "w.txt", time * 1e-9, vout=out)
+    done = run("bits.py", path, "--window", "20:254:127", "--vin-pp", "2e-3")
+    assert done.returncode != 0
+    assert "before the last counted bit" in done.stderr
+
+
+# Compression
+
+def compressing_wave(gain, clip, amplitudes, freq=200e6, step_ns=50.0, offset=0.0):
+    time = np.arange(0.0, step_ns * len(amplitudes) * 1e-9, 1e-11)
+    amplitude = np.array(amplitudes)[np.minimum((time * 1e9 // step_ns).astype(int), len(amplitudes) - 1)]
+    vin = amplitude * np.sin(2 * np.pi * freq * time)
+    vout = clip * np.tanh(gain * vin / clip) + offset
+    return time, vin, vout
+
+
+def tanh_one_db_output(gain, clip):
+    """Output peak-to-peak of a tanh limiter's fundamental at 1 dB compression, by a fine sweep."""
+    x = np.linspace(0, 2 * np.pi, 4096, endpoint=False)
+    for amplitude in np.linspace(1e-4, 3 * clip / gain, 30000):
+        fundamental = 2 * np.mean(clip * np.tanh(gain * amplitude * np.sin(x) / clip) * np.sin(x))
+        if 20 * np.log10(fundamental / (gain * amplitude)) <= -1.0:
+            return 2 * fundamental
+    raise AssertionError("no 1 dB point")
+
+
+def test_compression_known_answer(tmp_path):
+    amplitudes = list(np.geomspace(1e-3, 30e-3, 16))
+    time, vin, vout = compressing_wave(25.0, 0.3, amplitudes, offset=0.012)
+    path = write_wave(tmp_path / "w.txt", time, vin=vin, vout=vout)
+    done = run("compress.py", path, "--first-ns", 0, "--step-ns", 50, "--steps", 16)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["op1db_mvppd"] == pytest.approx(1e3 * tanh_one_db_output(25.0, 0.3), rel=0.03)
+    assert found["out_offset_mv"] == pytest.approx(12.0, abs=0.5)
+
+
+def test_compression_sign_of_offset(tmp_path):
+    amplitudes = list(np.geomspace(1e-3, 30e-3, 16))
+    time, vin, vout = compressing_wave(25.0, 0.3, amplitudes, offset=-0.02)
+    path = write_wave(tmp_path / "w.txt", time, vin=vin, vout=vout)
+    found = figures(run("compress.py", path, "--first-ns", 0, "--step-ns", 50, "--steps", 16).stdout)
+    assert found["out_offset_mv"] == pytest.approx(-20.0, abs=0.5)
+
+
+def test_compression_not_reached_fails(tmp_path):
+    time, vin, vout = compressing_wave(25.0, 3.0, [1e-3, 2e-3, 4e-3, 8e-3])
+    path = write_wave(tmp_path / "w.txt", time, vin=vin, vout=vout)
+    done = run("compress.py", path, "--first-ns", 0, "--step-ns", 50, "--steps", 4)
+    assert done.returncode != 0
+    assert "never fell by 1 dB" in done.stderr
+    assert "op1db_mvppd" not in done.stdout
+
+
+def test_compression_short_wave_fails(tmp_path):
+    time, vin, vout = compressing_wave(25.0, 0.3, [1e-3, 2e-3])
+    path = write_wave(tmp_path / "w.txt", time, vin=vin, vout=vout)
+    done = run("compress.py", path, "--first-ns", 0, "--step-ns", 50, "--steps", 4)
+    assert done.returncode != 0
+
+
+# Settling
+
+def supply(time, events, final, tau):
+    """A current that restarts from zero at each event and settles exponentially."""
+    current = np.zeros_like(time)
+    for begin, end in zip(events, events[1:] + [time[-1] + 1]):
+        inside = (time >= begin) & (time < end)
+        current[inside] = final * (1 - np.exp(-(time[inside] - begin) / tau))
+    return -current
+
+
+def test_settle_known_answer():
+    time = np.linspace(0, 4e-6, 40001)
+    current = supply(time, [0.0], 21e-3, 0.1e-6)
+    settled, final = settle.settle_time(time, current, 0.0, 4e-6, 0.02)
+    assert settled == pytest.approx(0.1e-6 * np.log(50), rel=0.02)
+    assert final == pytest.approx(21e-3, rel=1e-3)
+
+
+def enable_run(taus):
+    """A 10 ns ramp, then en low at 4 us and high again at 5 us, settling with each tau in turn."""
+    time = np.linspace(0, 9e-6, 90001)
+    vsupply = np.clip(time / 10e-9, 0, 1) * 1.8
+    enable = np.where((time >= 4e-6) & (time < 5e-6), 0.0, vsupply)
+    current = np.where(time < 4e-6, supply(time, [0.0], 21e-3, taus[0]),
+                       np.where(time < 5e-6, -1e-6, supply(time - 5e-6, [0.0], 21e-3, taus[1])))
+    return time, current, vsupply, enable
+
+
+def test_settle_windows_from_the_ramp_and_en():
+    time, _, vsupply, enable = enable_run((0.1e-6, 0.1e-6))
+    spans = settle.windows(time, vsupply, enable)
+    assert len(spans) == 2
+    assert spans[0][0] == pytest.approx(9.9e-9, abs=2e-10)
+    assert spans[0][1] == pytest.approx(4e-6, abs=2e-10)
+    assert spans[1] == (pytest.approx(5e-6, abs=2e-10), pytest.approx(9e-6))
+
+
+def test_settle_picks_the_worst_window_in_either_order(tmp_path):
+    for taus in ((0.1e-6, 0.3e-6), (0.3e-6, 0.1e-6)):
+        time, current, vsupply, enable = enable_run(taus)
+        path = write_wave(tmp_path / "w.txt", time, isupply=current, vsupply=vsupply, enable=enable)
+        done = run("settle.py", path, "--min-final-ma", 10.6)
+        assert done.returncode == 0, done.stderr
+        assert figures(done.stdout)["settle_us"] == pytest.approx(0.3 * np.log(50), rel=0.02)
+
+
+def test_dead_bias_prints_no_settling_time(tmp_path):
+    time = np.linspace(0, 4e-6, 4001)
+    path = write_wave(tmp_path / "w.txt", time, isupply=np.full_like(time, -50e-6), vsupply=np.full_like(time, 1.8),
+                      enable=np.full_like(time, 1.8))
+    done = run("settle.py", path, "--min-final-ma", 10.6)
+    assert done.returncode == 0
+    assert "settle_us" not in done.stdout
+    assert "did not start" in done.stdout
+
+
+def test_settle_missing_file_fails(tmp_path):
+    done = run("settle.py", tmp_path / "none.txt", "--min-final-ma", 10.6)
+    assert done.returncode != 0
+    assert "settle_us" not in done.stdout
+
+
+# Noise contributors
+
+import noise_top  # noqa: E402
+
+
+def test_noise_contributors_sorted_and_referred():
+    text = ("onoise_r.xdut.r1 = 2.0e-08\nonoise_r.xdut.r1_thermal = 2.0e-08\n"
+            "onoise.m.xdut.m1 = 4.0e-08\nonoise.m.xdut.m1.id = 3.0e-08\nonoise.m.xdut.m1.1overf = 2.6e-08\n"
+            "onoise_spectrum = 4.5e-08\nvoc_gain 20\n")
+    found, gain = noise_top.contributions(text)
+    assert found == {"r.xdut.r1": 2e-8, "m.xdut.m1": 4e-8}
+    assert gain == 20
+
+
+def test_noise_listing_in_both_orders(tmp_path):
+    for first, second in (("a", "b"), ("b", "a")):
+        path = tmp_path / "detail.txt"
+        values = {"a": 1e-8, "b": 3e-8}
+        path.write_text(f"onoise_{first} = {values[first]}\nonoise_{second} = {values[second]}\nvoc_gain 10\n")
+        done = run("noise_top.py", path)
+        assert done.returncode == 0, done.stderr
+        lines = [line.split() for line in done.stdout.splitlines()[1:]]
+        assert [line[0] for line in lines] == ["b", "a"]
+        assert float(lines[0][1]) == pytest.approx(3.0)
+
+
+def test_noise_without_gain_fails(tmp_path):
+    path = tmp_path / "detail.txt"
+    path.write_text("onoise_a = 1e-8\n")
+    done = run("noise_top.py", path)
+    assert done.returncode != 0
+    assert "voc_gain" in done.stderr
+
+
+def test_noise_missing_file_fails(tmp_path):
+    done = run("noise_top.py", tmp_path / "none.txt")
+    assert done.returncode != 0
