@@ -17,9 +17,11 @@ vlevel level 0 pwl(0 1m {first} 1m
 + {first + 13 * step} {1m * ratio ** 13})
 bstim stim 0 v = {det_incident(2, 5u)} * v(level) * sin(2 * pi * 200e6 * (time - {first}))
 
+.tran 10p {first + 14 * step} 0 20p
+
 .control
 save outp outn voc vdd i(vdd) i(v.xdetector.vsense)
-tran 10p {first + 14 * step} 0 20p
+run
 meas tran idet_avg avg i(v.xdetector.vsense) from=20n to=580n
 meas tran isupply avg i(vdd) from=20n to=580n
 let idet_ua = idet_avg * 1e6

@@ -12,9 +12,11 @@ ven en_in 0 pwl(0 0 {tramp} {vdd} {toff1} {vdd} {toff1 + 100p} 0 {ton1} 0 {ton1 
 videt idet_in 0 pwl(0 0 {tramp} {vdd})
 vstim stim 0 0
 
+.tran 2n {tend} 0 5n
+
 .control
 save vdd en_in i(vdd)
-tran 2n {tend} 0 5n
+run
 let isupply = -i(vdd)
 let vsupply = v(vdd)
 let enable = v(en_in)

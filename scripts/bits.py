@@ -50,9 +50,10 @@ def check(time_ns, vout, centres, expected, vin_pp, bit_ns, max_delay_ns, ready=
     delays = np.arange(-bit_ns / 2, max_delay_ns, bit_ns / 50.0)
     scores = np.array([np.dot(np.interp(centres + delay, time_ns, vout), signs - signs.mean()) for delay in delays])
 
-    # Middle of the best plateau, so that a flat-topped eye is sampled at its centre
+    # Middle of the delays within 5% of the best, so that a flat-topped eye is
+    # sampled at its centre
     best = int(np.argmax(scores))
-    near = scores >= scores[best] - 0.005 * abs(scores[best])
+    near = scores >= scores[best] - 0.05 * abs(scores[best])
     first, last = best, best
     while first > 0 and near[first - 1]:
         first -= 1

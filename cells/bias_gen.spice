@@ -1,0 +1,63 @@
+* Constant-gm bias with start-up, power-down and the vb and vcm replicas
+.subckt bias_gen vdd vss en ib_det ib_ftd ib_g1 ib_g2 ib_g3 ib_sf vb vcm
+
+* enable inverter
+XMI1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives switch gates only
+XMI2 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives switch gates only
+
+* beta multiplier, K = 4
+* NMOS fingers are all 1.6 um wide, so every n1 mirror ratio is a finger count
+XMN1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=10 ad=2.32 as=2.784 pd=18.9 ps=22.68 $ 50 uA at Vov near 0.2 V, L 2 for square law
+XMN2 p1 n1 nr vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=40 ad=9.28 as=9.744 pd=75.6 ps=79.38 $ four times XMN1
+XRB nr vss sky130_fd_pr__res_generic_po w=4 l=161.4 $ about 1.97 kohm for 50 uA at tt, load poly and width
+XMP1 s1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 50 uA unit, low Vov for cascode headroom
+* the diode is taken at the cascode drain, so p1 needs no more headroom than a plain mirror
+XMP1C p1 pcas s1 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ cascode unit, wide for low Vsg
+XMP2 s2 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 50 uA unit
+XMP2C n1 pcas s2 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ cascode unit
+
+* cascode gate bias
+XMB1 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ leaves about 0.2 V across the mirror units
+XMB2 pcas n1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=5 ad=1.392 as=1.392 pd=11.34 ps=11.34 $ 25 uA
+
+* reference outputs, 50 uA each
+XMO1 so1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 50 uA unit
+XMO1C ib_ftd pcas so1 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ cascode unit
+XMO2 so2 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 50 uA unit
+XMO2C ib_g1 pcas so2 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ cascode unit
+XMO3 so3 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 50 uA unit
+XMO3C ib_g2 pcas so3 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ cascode unit
+XMO4 so4 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 50 uA unit
+XMO4C ib_g3 pcas so4 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ cascode unit
+XMO5 so5 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 50 uA unit
+XMO5C ib_sf pcas so5 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ cascode unit
+XMD ib_det n1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ one finger of XMN1, 5 uA
+
+* vb replica, doubler gate over its tail level
+XMV1 sv p1 vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ two units, 100 uA
+XMV1C vb pcas sv vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ two cascode units
+XMV2 vb vb vt vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20 uA/um, one doubler finger
+* I*R follows the tail's Vdsat because the bias holds gm*R constant
+XRV vt vss sky130_fd_pr__res_generic_po w=2 l=125 $ about 3.1 kohm, 0.3 V at tt
+
+* vcm replica
+XMC1 vtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ about 70 ohm, part of the 2.3 kohm
+XRC vtop vcm sky130_fd_pr__res_generic_po w=4 l=181.6 $ with XMC1, vcm at vdd - 0.3 V at tt, load poly
+XMC2 vcm n1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=25 ad=6.032 as=6.032 pd=49.14 ps=49.14 $ 125 uA, a tenth of the half tail
+
+* start-up
+XMS1 kick enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, about 3 uA
+XMS2 kick n1 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56 $ 10 uA, overrides XMS1 once n1 is up
+* pcas is pulled down with p1, otherwise the parked cascodes would block the loop from starting
+XMS3 p1 kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 120 uA with kick at vdd
+XMS4 pcas kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 120 uA with kick at vdd
+
+* power-down clamps
+XMP3 p1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, only holds a gate node
+XMP4 pcas en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, only holds a gate node
+XMN3 n1 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, only holds a gate node
+XMN4 kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, holds the start-up off
+XMN5 vb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, discharges the vb filter
+XMN6 vcm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, XMC1 is off
+
+.ends bias_gen
