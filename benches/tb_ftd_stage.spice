@@ -42,7 +42,6 @@ let vtail_b = v(x2.sb)
 let vdoubler_n = v(x2.dn)
 let vdoubler_p = v(x2.dp)
 let vg23 = v(x2.g23)
-let vcas = v(x2.vcas)
 let vcascode_n = v(x2.cn)
 let vcascode_p = v(x2.cp)
 let vbq_dc = v(vbq)
@@ -73,7 +72,7 @@ let mcn_gm_ms = @m.x2.xmcn.msky130_fd_pr__nfet_01v8[gm]*1e3
 let mcn_vds = @m.x2.xmcn.msky130_fd_pr__nfet_01v8[vds]
 let mcn_vdsat = @m.x2.xmcn.msky130_fd_pr__nfet_01v8[vdsat]
 print isupply_ma idet_ua
-print vb_dc vbq_dc vg23 vcas vcascode_n vcascode_p vtail_a vtail_b vdoubler_n vdoubler_p vout_p vout_n
+print vb_dc vbq_dc vg23 vcascode_n vcascode_p vtail_a vtail_b vdoubler_n vdoubler_p vout_p vout_n
 print m1_gm_ms m1_gds_ms m1_vds m1_vov m1_vdsat
 print m2_gm_ms m2_gds_ms m2_vds m2_vov m2_vdsat
 print m3_gm_ms m3_gds_ms m3_vds m3_vov m3_vdsat
@@ -99,8 +98,12 @@ if biased
   meas ac coupling_db find couple at=1e8
   meas ac cin_ff find cin at=1e8
   meas ac bw_hz when gain=gain_db-3 fall=last
+  meas ac input_hz when network=input_db-3 fall=last
+  meas ac doubler_hz when core=doubler_db-3 fall=last
   let bw_ghz = bw_hz/1e9
-  print gain_db input_db doubler_db coupling_db bw_ghz cin_ff
+  let input_ghz = input_hz/1e9
+  let doubler_ghz = doubler_hz/1e9
+  print gain_db input_db doubler_db coupling_db bw_ghz input_ghz doubler_ghz cin_ff
 
   * quiet bias node
   noise v(vbq) vdet lin 1 1e8 1e8
@@ -121,7 +124,7 @@ if biased
   let n_loads = k*(onoise_r.x2.xrln.rsky130_fd_pr__res_generic_po^2+onoise_r.x2.xrlp.rsky130_fd_pr__res_generic_po^2)
   let n_coupling_50k = k*(onoise_r.x2.xrp.rbody^2+onoise_r.x2.xrp.rhead^2+onoise_r.x2.xrn.rbody^2+onoise_r.x2.xrn.rhead^2)
   let n_tails = k*(onoise.m.x2.xmb.msky130_fd_pr__nfet_01v8^2+onoise.m.x2.xmta.msky130_fd_pr__nfet_01v8^2+onoise.m.x2.xmtb.msky130_fd_pr__nfet_01v8^2+onoise_r.x2.xrt.rbody^2+onoise_r.x2.xrt.rhead^2+onoise.m.x2.xct.msky130_fd_pr__nfet_01v8^2)
-  let n_cascodes = k*(onoise.m.x2.xmcn.msky130_fd_pr__nfet_01v8^2+onoise.m.x2.xmcp.msky130_fd_pr__nfet_01v8^2+onoise_r.x2.xrc1.rbody^2+onoise_r.x2.xrc1.rhead^2+onoise_r.x2.xrc2.rbody^2+onoise_r.x2.xrc2.rhead^2+onoise.m.x2.xcc.msky130_fd_pr__nfet_01v8^2)
+  let n_cascodes = k*(onoise.m.x2.xmcn.msky130_fd_pr__nfet_01v8^2+onoise.m.x2.xmcp.msky130_fd_pr__nfet_01v8^2)
   let n_g23_50k = k*(onoise_r.x2.xrg23.rbody^2+onoise_r.x2.xrg23.rhead^2)
   let n_vbq = k*(onoise_r.x2.xrb.rbody^2+onoise_r.x2.xrb.rhead^2+onoise.m.x2.xcb.msky130_fd_pr__nfet_01v8^2+onoise.m.xmr.msky130_fd_pr__nfet_01v8^2)
   let n_current_source = k*(onoise.m.x1.xms.msky130_fd_pr__pfet_01v8^2+onoise.m.x1.xmc.msky130_fd_pr__pfet_01v8^2+onoise.m.x1.xmd.msky130_fd_pr__pfet_01v8^2+onoise.m.x1.xcf.msky130_fd_pr__pfet_01v8^2+onoise_r.x1.xrf.rbody^2+onoise_r.x1.xrf.rhead^2)

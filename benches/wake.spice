@@ -40,10 +40,11 @@ save outp outn ready en en_idet vdd i(vdd) i(v.xdetector.vsense)
 tran 20p 5.015u 0 50p
 let vout = v(outp) - v(outn)
 let vready = v(ready)
-* The gate settles through the 1.5 pF for about twelve vb filter constants
-* after en, so the open-drain current is taken just before the first burst
-meas tran idet_open avg i(v.xdetector.vsense) from=3.9u to=4.14u
-meas tran idet_driven avg i(v.xdetector.vsense) from=4.626u to=5.007u
+* The gate still settles through the 1.5 pF at ready, at a few nA of
+* displacement current, so the open-drain current is averaged over the
+* counted open-drain bits
+meas tran idet_open avg i(v.xdetector.vsense) from=4.4u to=4.527u
+meas tran idet_driven avg i(v.xdetector.vsense) from=4.88u to=5.007u
 meas tran isupply avg i(vdd) from=4.146u to=5.007u
 let idet_open_na = idet_open * 1e9
 let idet_driven_ua = idet_driven * 1e6

@@ -2,34 +2,29 @@
 .subckt ftd_stage vdd vss ibias in vb vbq vcm outp outn
 
 * doubler core, four equal devices, about 2.3 mA each
-* 240 um in 48 fingers of 5 um, about 10 uA/um. The kit's flicker noise still
+* 200 um in 40 fingers of 5 um, about 12 uA/um. The kit's flicker noise still
 * dominates at 100 MHz, so gate area is bought up to what the input pole allows.
-XM1 cn in sa vss sky130_fd_pr__nfet_01v8 L=0.15 W=240 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5
-XM2 cp g23 sa vss sky130_fd_pr__nfet_01v8 L=0.15 W=240 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5
-XM3 cn g23 sb vss sky130_fd_pr__nfet_01v8 L=0.15 W=240 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5
-XM4 cp vbq sb vss sky130_fd_pr__nfet_01v8 L=0.15 W=240 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5
+XM1 cn in sa vss sky130_fd_pr__nfet_01v8 L=0.15 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+XM2 cp g23 sa vss sky130_fd_pr__nfet_01v8 L=0.15 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+XM3 cn g23 sb vss sky130_fd_pr__nfet_01v8 L=0.15 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+XM4 cp vbq sb vss sky130_fd_pr__nfet_01v8 L=0.15 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
 
 * cascodes
 * Without them the Miller multiple of M1's gate-drain overlap is over half the input capacitance.
-* They also lift the doubler's ro out of the load, so RL drops to about 120 ohm.
-XMCN dn vcas cn vss sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
-XMCP dp vcas cp vss sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
-
-* cascode gate, 0.83 of vdd
-* 15 kohm and 75 kohm
-XRC1 vdd vcas vss sky130_fd_pr__res_high_po w=0.35 l=14.43
-XRC2 vcas vss vss sky130_fd_pr__res_high_po w=0.35 l=76.05
-* about 1.7 pF of gate area
-XCC vcas vss vss vss sky130_fd_pr__nfet_01v8 L=1 W=200 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48
+* They also lift the doubler's ro off the load, so RL drops to about 120 ohm. Their gates sit on
+* vdd, which keeps M1 to M4 and the cascodes 0.15 V or more above vdsat at the four corners.
+* A gate divider below vdd leaves M1 to M4 in triode at ss and 85 C.
+XMCN dn vdd cn vss sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+XMCP dp vdd cp vss sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
 
 * loads, about 120 ohm, 160 um^2 each for matching
 XRLN vdd dn sky130_fd_pr__res_generic_po w=8 l=20
 XRLP vdd dp sky130_fd_pr__res_generic_po w=8 l=20
 
 * tails from the 50 uA diode
-* 100 fingers against one, same finger width. At 0.3 V of drain they carry about 4.5 mA, which
-* already gives 25 mS per device. Leave them short of 5 mA: with the currents 1.8 times up at ss,
-* 85 C and low resistors, full 5 mA tails leave M1 to M4 only 0.1 V above vdsat.
+* 100 fingers against one, same finger width. At 0.3 V of drain they carry about 4.6 mA, which
+* gives about 31 mS per device. Leave them short of 5 mA: with the currents 1.8 times up at ss,
+* 85 C and low resistors, the cascodes already sit at vdsat.
 XMB ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMTA sa tgate vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=500 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58
 XMTB sb tgate vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=500 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58
