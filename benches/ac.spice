@@ -19,8 +19,16 @@ let isupply_ma = -i(vdd) * 1e3
 echo "detector current $&idet_ua uA, supply current $&isupply_ma mA"
 
 * Operating point of every signal device
-foreach device xftd.xm1 xftd.xm2 xftd.xm3 xftd.xm4 xg1.xm1 xg1.xm2 xg2.xm1 xg2.xm2 xg3.xm1 xg3.xm2 xsf.xm1 xsf.xm2
+foreach device xftd.xm1 xftd.xm2 xftd.xm3 xftd.xm4 xftd.xmcn xftd.xmcp xg1.xm1 xg1.xm2 xg2.xm1 xg2.xm2 xg3.xm1 xg3.xm2 xsf.xm1 xsf.xm2
   set model = m.xdut.{$device}.msky130_fd_pr__nfet_01v8
+  strcmp cascode $device xftd.xmcn
+  if $cascode = 0
+    set model = m.xdut.{$device}.msky130_fd_pr__nfet_01v8_lvt
+  end
+  strcmp cascode $device xftd.xmcp
+  if $cascode = 0
+    set model = m.xdut.{$device}.msky130_fd_pr__nfet_01v8_lvt
+  end
   set probe = @{$model}[gm]
   let op_gm = $probe * 1e3
   set probe = @{$model}[gds]

@@ -12,10 +12,11 @@ XM4 cp vbq sb vss sky130_fd_pr__nfet_01v8 L=0.15 W=200 nf=40 ad=29 as=30.45 pd=2
 * cascodes
 * Without them the Miller multiple of M1's gate-drain overlap is over half the input capacitance.
 * They also lift the doubler's ro off the load, so RL drops to about 120 ohm. Their gates sit on
-* vdd, which keeps M1 to M4 and the cascodes 0.15 V or more above vdsat at the four corners.
-* A gate divider below vdd leaves M1 to M4 in triode at ss and 85 C.
-XMCN dn vdd cn vss sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
-XMCP dp vdd cp vss sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+* vdd, and a gate divider below vdd leaves M1 to M4 in triode at ss and 85 C.
+* Low-threshold devices, because at ss, 85 C and low resistors the constant-gm currents rise
+* 1.46 times and a regular cascode's Vgs, body effect included, left M1 to M4 0.18 V.
+XMCN dn vdd cn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=120 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+XMCP dp vdd cp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=120 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
 
 * loads, about 120 ohm, 160 um^2 each for matching
 XRLN vdd dn sky130_fd_pr__res_generic_po w=8 l=20

@@ -1,0 +1,185 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reading and hand calculation
+against the requirements, and a second time later on the same basis. The
+findings below were then worked through in simulation. Each row gives the
+failing case, its severity, the fix, the run that covers it and its status after
+the first whole-circuit run (schematics with wire loads, ``signoff run
+signoff/readout.toml``). Findings that only the simulation showed are listed at
+the end.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - DR1
+     - Stage gains budgeted as gm times RL. With gm times ro near 20 at
+       L 0.15 um the chain fell to about 24.4 dB at tt.
+     - high
+     - Gain budgeted as gm times RL in parallel with ro from the operating
+       point. Gain-stage pairs at L 0.18 um, doubler drains cascoded.
+     - Gain row at every corner and the ac bench's operating-point listing.
+       31.56 dB at tt, met. The other corners print no figure (see S1).
+   * - DR2
+     - Noise budget short by the first gain stage and silent on slow_hot,
+       leaving about 3.5 nV/rtHz there with no margin.
+     - high
+     - Doubler near 25 mS per device and the gain-stage line corrected.
+     - Noise row and the noise bench's contributor list. 3.81 nV/rtHz at tt,
+       missed, because of flicker noise that the budget left out (S2).
+   * - DR3
+     - vb reaches M4 almost one to one, so a plain replica's noise and the
+       gate signal leaking through the 10 kohm cost noise and gain.
+     - medium
+     - vb enters ftd_stage through 20 kohm into 12 pF of nfet capacitance. Only
+       that quiet node (vbq) feeds M4, the g23 resistor and the 10 kohm.
+     - Noise bench contributor list. vbq carries 0.25 nV/rtHz at 100 MHz
+       (tb_ftd_stage), done.
+   * - DR4
+     - Untrimmed output offset three times the plan's figure.
+     - medium
+     - Loads of res_generic_po of 123 um^2 (gain stages) and 160 um^2
+       (doubler).
+     - op1db_mismatch row over 20 samples, with each sample's offset printed.
+       729 to 861 mVppd with offsets of -59 to +72 mV, met.
+   * - DR5
+     - The wake bench counted bits only while ready was high, so a dead
+       controller passed.
+     - high
+     - Every bit after the time by which ready must be high counts, and counts
+       as wrong while ready is low. No figure if ready never rises.
+     - Wake row, and the planted fault that holds the start-up counter, which
+       turns the row into a failure. Met at tt, fault caught.
+   * - DR6
+     - No bench could see the detector current source, dead or stuck.
+     - high
+     - The detector model senses the drain current and computes the
+       current-driven responsivity from it. Benches with the source on print
+       nothing unless it is within 10% of 5 uA, and wake needs under 1 nA in
+       open-drain mode.
+     - Guards of the ac, noise, compression, power, link and wake benches.
+       Done. The guard trips at the three non-typical corners (S1).
+   * - DR7
+     - Switching the source at its filtered gate made ready rise before the
+       detector current settled.
+     - medium
+     - det_bias steers the current between two cascodes. The source and its
+       filtered gate stay biased in both states.
+     - tb_det_bias: the detector current settles to 1% in 12 to 15 ns. Wake
+       row, current-driven bits after the mode change. Done.
+   * - DR8
+     - A mode change during start-up raised ready 0.74 us after en.
+     - medium
+     - cfg_mode reaches en_idet only at the end of the start-up wait or in
+       the running and settling states, a change restarts the 16-clock count,
+       en_idet is low while en is low, ready drops on the clock after
+       cfg_enable falls.
+     - Sequence test of readout_ctrl in make test, with a mode change at every
+       clock of the start-up wait. Passes.
+   * - DR9
+     - The power row passed a dead circuit.
+     - medium
+     - Power and start-up benches print nothing below half the design current.
+     - Power and start-up rows, and the planted fault that disables the bias
+       start-up, which turns the start-up row into a failure. Met, fault
+       caught.
+   * - DR10
+     - The link bench counted bits through two unsettled couplings and
+       measured the stimulus phase.
+     - medium
+     - The source starts at the pattern's mean, 254 lead-in bits run before
+       the 127 counted ones, and the mean is taken over counted bits only.
+     - Link row at every corner and the bit checker's unit test with a
+       baseline step. Met at tt.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - R1
+     - A cfg_mode change in the 16-clock wait, reverted before its end, left
+       en_idet opposite to cfg_mode with ready high.
+     - high
+     - In the settling wait a cfg_mode change also updates en_idet and
+       restarts the count.
+     - The sequence test checks that en_idet equals cfg_mode whenever ready
+       rises, with changes at every clock of both waits. Fixed.
+   * - R2
+     - The bandwidth row would be judged on schematics although it asks for
+       the first stage and the first gain stage extracted.
+     - high
+     - The ac bench prints no bw_ghz until the extracted netlists are in the
+       chain, and prints the schematic's figure as bw_schematic_ghz.
+     - Bandwidth row, pending until the layouts exist. 1.87 GHz at tt and
+       1.68 GHz at slow_hot on schematics.
+   * - R3
+     - A model with low-pass poles only passes long runs of equal bits that
+       the two high-pass corners of the circuit lose.
+     - medium
+     - The model must carry the input and interstage high-pass poles and be
+       compared with the transistors on the droop of a long pulse.
+     - Not built yet. The rule stands in the model's pending row.
+   * - R4
+     - Start-up was timed from supply ramps only, while the controller starts
+       the bias with en on a steady supply, with the mirror gates parked at
+       vdd.
+     - medium
+     - After each ramp the startup bench drops en and raises it twice, and
+       reports the worst settling of the ramp and of each en edge.
+     - Start-up row at every corner and both ramps. 0.55 to 0.81 us, met.
+   * - R5
+     - At slow transistors, low resistors, 85 C and 1.71 V the constant-gm
+       currents rise and the doubler's load drop grows, which the headroom
+       budget did not check.
+     - medium
+     - Checked in simulation. The bias currents rise 1.46 times there, and
+       the doubler devices and their cascodes stay saturated.
+     - Rows gain_crossing and noise_crossing in signoff/crossings.toml.
+
+Found in simulation
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - S1
+     - ib_det follows the constant-gm bias: 4.18 uA at slow_hot, 3.55 at
+       slow_cold and 5.94 at fast_cold. The benches' 10% guard therefore
+       prints no figure at those corners, and the current-driven
+       responsivity, which goes as 1/(1 - Id/Isat), doubles at fast_cold.
+     - high
+     - None yet. Untrimmed poly resistors alone spread 13 to 15% over the
+       resistor corners, so no reference built from them holds 10%. The
+       detector current needs trim or a reference that is not set by a poly
+       resistor.
+     - Every guarded row at the non-typical corners, pending.
+   * - S2
+     - The kit's flicker noise in the small doubler devices at 100 MHz is
+       about twice their thermal noise, which the noise budget left out.
+     - high
+     - Three attempts (failure notes) brought the chain from 4.55 to
+       3.81 nV/rtHz at tt.
+     - Noise row, pending.

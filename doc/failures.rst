@@ -1,0 +1,144 @@
+Design failures
+===============
+
+Each note gives what failed, the cause and the fix. Figures are from schematic
+runs of the named bench at tt unless a corner is named.
+
+Doubler input capacitance over 125 fF
+-------------------------------------
+
+With M1 to M4 at W 125 um the doubler's input capacitance was 139 fF, mostly
+Cgs and the Miller share of Cgd (tb_ftd_stage). We cut the devices to W 105 um in
+21 fingers, which gives 118 fF at tt and 123 fF at slow_cold, and still about
+25 mS of gm at 2.3 mA.
+
+Doubler tail current short of 5 mA
+----------------------------------
+
+The tail mirrors deliver about 4.5 mA at their 0.3 V drain, against 5 mA at the
+diode's own drain voltage. Widening the tails to reach 5 mA put the crossing of
+slow transistors and low resistors out of headroom (M1 to M4 at 0.29 V against
+0.19 V of vdsat) and cost 2.9 dB there, so we kept the 100:1 mirror. The gm
+target is met anyway, and the doubler gives 8.3 dB against 8.5 in the budget.
+
+Noise over the limit from flicker noise in the doubler
+------------------------------------------------------
+
+The chain gives 4.55 nV/rtHz at 100 MHz against the limit of 3.5 (noise bench).
+The plan budgeted the doubler devices with thermal noise alone. The kit's
+nfet_01v8 model gives these small-area devices a flicker term at 100 MHz about
+2.5 times their thermal noise, so M1 to M4 together give about 13.8 nV^2/Hz
+against 3.8 budgeted, and the four are two thirds of the total. Flicker noise
+falls only with gate area, which the input capacitance and the bandwidth bound.
+L of 0.18 and 0.25 um helped little.
+
+Three attempts were made, each judged on the whole chain at tt (noise, ac and
+power benches) against a floor of 1.5 GHz at slow_hot on schematics, to leave
+room for extraction.
+
+1. M1 to M4 widened from 105 to 180 um, and the tail gates filtered by 20 kohm
+   and about 2.5 pF, because the tail diode's noise reached the output. Noise
+   fell to 3.98 nV/rtHz, but the input capacitance rose to 192 fF through the
+   Miller share of Cgd, and slow_hot fell to 1.46 GHz. Rejected.
+2. Cascodes on both doubler outputs to remove the Miller term, M1 to M4 at
+   240 um, loads cut to 120 ohm, cascode gates at 0.83 vdd from a divider.
+   Noise 3.75 nV/rtHz, but the cascodes' 0.95 V of Vgs left M1 in triode at
+   slow_hot (0.11 V across it), where gain fell to 27.9 dB and bandwidth to
+   1.44 GHz. Rejected.
+3. The same cascodes with their gates on vdd, M1 to M4 at 200 um. Noise
+   3.81 nV/rtHz at tt (3.98 at slow_hot, 3.60 at slow_cold, 3.90 at
+   fast_cold), 31.56 dB and 1.87 GHz at tt, 1.68 GHz at slow_hot, every device
+   0.15 V or more above saturation at the four corners. Kept.
+
+At tt the 3.81 nV/rtHz splits into about 2.6 nV^2/Hz from the 10 kohm, 4.7 of
+doubler flicker, 4.3 of doubler thermal noise and 2.9 from the rest. Flicker
+power times input capacitance is about constant for a given device, so the
+bandwidth caps the flicker term near its present value, and halving the thermal
+term would need two to three times the doubler current, about 25 mW more than
+the 43 mW allows. The row stays pending with 3.81 nV/rtHz as its best figure.
+The levers left are outside the doubler: a larger gate-bias resistor, a quieter
+first gain stage, or a lower bandwidth target.
+
+Gain stage short of gain at L 0.15 um
+-------------------------------------
+
+With the 44 um pair at L 0.15 um, gm times ro was about 16 and each stage gave
+2.40, so three stages gave 22.9 dB against 24.9 budgeted (tb_gain_stage). At
+L 0.18 um gm times ro is about 34 and each stage gives 2.56.
+
+Buffer output level and sink headroom
+-------------------------------------
+
+nfet_01v8 has a threshold of about 0.7 V at L 0.15 um, 0.79 V with body effect,
+so a follower cannot bring a 1.5 V input down to the planned 0.8 V at a sensible
+width. A 40 um follower gave 0.58 V at tt and left the sink at 0.28 V at the
+negative peak of 550 mVppd at slow_cold. At 56 um the output sits at 0.63 V at tt
+and the sink keeps 0.32 V at slow_cold. The 0.8 V output level is not met and
+nothing downstream needs it.
+
+Buffer pole held down by its sinks
+----------------------------------
+
+Sinks of 240 um put enough drain capacitance on the outputs to hold the buffer
+pole at 6.4 GHz. At 120 um each the pole is at 8.4 GHz, with about 0.18 V of
+vdsat.
+
+Doubler gate level above the planned 0.95 V
+-------------------------------------------
+
+The replica of a doubler device at 20 uA/um over the tail's 0.3 V gives
+vb = 1.17 V at tt, because body effect at the 0.3 V source raises Vgs to 0.87 V.
+With 0.95 V on the gates the tails would sit near 0.1 V. We kept the replica,
+since it is the level the doubler needs, and the doubler's tails sit at 0.27 to
+0.32 V over the corners. The det_bias ibias pin sits near vdd - 1.3 V (0.35 V at
+slow_cold), because the pfet's threshold is about 1.0 V, and bias_gen's 5 uA sink
+works there.
+
+ib_det mirror ratio off by narrow-width effects
+-----------------------------------------------
+
+A 1.6 um sink mirrored from 8 um fingers gave 3.27 uA where the ratio predicted
+4.06 uA, because narrow-width effects shift the threshold. Every NMOS mirror in
+bias_gen is now built from 1.6 um fingers, so each ratio is a finger count.
+
+Detector current out of its guard window in mismatch
+----------------------------------------------------
+
+With the det_bias diode and source at 3 by 2 um, one of the 20 mismatch samples
+of the compression bench drew 5.57 uA, outside the 10% window around 5 uA, so
+that sample printed no figure. Both PMOS are now 12 by 8 um, and the 20 samples
+span 4.61 to 5.31 uA. Most of the remaining spread comes from the beta
+multiplier's own mismatch. A larger ib_det sink in bias_gen did not help: an
+L of 8 um shifted the ratio by 17%, and a series pair lowered it by 8%.
+
+Detector current follows the constant-gm bias over the corners
+--------------------------------------------------------------
+
+ib_det is a copy of the beta multiplier's current, which follows 1/(beta R^2).
+It gives 4.95 uA at tt, 4.22 uA at slow_hot, 3.60 uA at slow_cold and 6.00 uA
+at fast_cold, so every bench that checks the detector current against 5 uA
+plus or minus 10% prints no figure at the three non-typical corners. The
+resistor corners alone move a resistor-defined current by 13 to 15%, so no
+untrimmed reference built from the kit's poly resistors holds 10%. Not fixed.
+The affected rows stay pending with their unguarded figures.
+
+Open-drain detector current read during the gate's settling
+-----------------------------------------------------------
+
+The wake bench first averaged the detector current from 3.0 us, 1.5 us after en.
+The gate node still settles through the 1.5 pF there, as vbq follows its filter,
+and the displacement current read 12 nA against the 1 nA guard. The bench now
+takes the open-drain current just before the first burst, where it is about
+1 nA or less.
+
+Figures away from the budget
+----------------------------
+
+Against the plan's expectations at tt, the first whole-circuit run gives more
+gain (31.56 dB against about 29) because the cascoded doubler gives about
+10.4 dB against 8.5 and the buffer loses 1.3 dB against 2.5, its body effect
+being smaller than planned. Compression is 806 mVppd against about 550 for the
+same reason at the buffer, and because the short-channel pairs of the last gain
+stage stay linear beyond the square-law estimate. Noise is 3.81 nV/rtHz against
+about 2.8, as explained above. Bandwidth (1.87 GHz), power (36.2 mW) and
+start-up (0.55 us) are near their budgets.

@@ -1,0 +1,94 @@
+# Detector readout front end (SKY130)
+
+This IP amplifies the baseband output of a MOS plasma-wave sub-THz power detector for the receiver of a
+short-range link chip. The detector drain is biased by an enable-able cascoded PMOS current source, AC coupled
+through a 1.5 pF MIM capacitor into an ft-doubler first stage, and amplified by three resistively loaded
+differential stages and a source-follower buffer that drives 200 fF on each output. A constant-gm beta
+multiplier biases every block, and a small SystemVerilog block sequences power-up and the detector mode.
+
+```
+         vdd
+          |
+   [det_bias: cascoded PMOS 5 uA]--en_idet
+          |                                  ft doubler   1 pF    gain      gain      gain      source
+ Vdet--Rch--det--||1.5 pF--gate--[ftd_stage]==||==[gain_stage]==[gain_stage]==[gain_stage]==[sf_buffer]==outp/outn
+ (bench model)           |         (Battjes,   50k                                               200 fF each
+                        10k--vbq    one side)  to vcm
+                                     ^
+            bias_gen (beta multiplier, start-up, en) --> ib_det ib_ftd ib_g1..3 ib_sf, vb, vcm
+            readout_ctrl (rtl/) --> en, en_idet, ready
+```
+
+The design follows the 130 nm antenna, detector and amplifier receiver of "Silicon plasma-wave transistor
+wideband receiver at 300 GHz in 130 nm CMOS" (Section 3) and keeps its ft-doubler input, which halves the
+capacitance that the amplifier puts on the detector node. Three things differ from that receiver. There are no
+shunt-peaking inductors, because the bandwidth needed here (1 GHz) is well inside what SKY130 devices give
+without them. The stages are sized for the ft of SKY130 devices (27 to 40 GHz) rather than of a 130 nm
+process. The buffer drives an on-chip 200 fF load instead of a 50 ohm pad.
+
+## Results
+
+All figures below are from schematics with estimated wire loads and junction areas, simulated in ngspice by
+`signoff run signoff/readout.toml` (bench and corner named in each row; the run folders are
+build/signoff/readout/spec/BENCH/CORNER). The corners are tt (1.8 V, 27 C), slow_hot (ss, 1.71 V, 85 C,
+resistors high), slow_cold (ss, 1.71 V, 0 C, resistors high) and fast_cold (ff, 1.89 V, 0 C, resistors low).
+Nothing is extracted yet.
+
+| Row | Limit | tt | Worst other corner | Bench | Status |
+|---|---|---|---|---|---|
+| Mid-band gain at 100 MHz | 26 dB min | 31.56 dB | 31.49 dB (fast_cold) | ac | met at tt; other corners print no figure (detector-current guard) |
+| -3 dB bandwidth | 1.0 GHz min, extracted | 1.87 GHz | 1.68 GHz (slow_hot) | ac | schematic only, printed as bw_schematic_ghz; pending the layouts |
+| Gain peaking | 1.5 dB max | 0.017 dB | 0.036 dB (fast_cold) | ac | met at tt; other corners guarded |
+| Input-referred noise at 100 MHz | 3.5 nV/rtHz max | 3.81 nV/rtHz | 3.98 nV/rtHz (slow_hot) | noise | missed |
+| Output 1 dB compression at 200 MHz | 400 mVppd min | 806 mVppd | 675 mVppd (slow_cold) | compression | met at tt; other corners guarded |
+| Same, 20 mismatch samples at tt | 400 mVppd min | 729 to 861 mVppd | | compression | met |
+| Total power | 43 mW max | 36.2 mW | | power | met |
+| Start-up, ramps of 10 ns and 10 us, then en off and on twice | 2 us max | 0.55 us | 0.81 us (slow_hot) | startup | met |
+| Link, PRBS-7 at 1 Gb/s, 2 mVpp | 0 bits | 0 | 0 unguarded | link | met at tt; other corners guarded |
+| Wake-up under the control logic | 0 bits | 0 | | wake | met |
+
+The figures at the three non-typical corners come from the same runs, read from their logs with the
+detector-current guard set aside. The benches themselves print no figure there, because the detector current
+follows the constant-gm bias (3.55 to 5.94 uA) and leaves the 5 uA plus or minus 10% window. signoff/pending
+lists every row that is not met, with its figures and reason, and doc/failures.rst explains each design
+failure. The untrimmed output offset over the 20 samples spans -59 to +72 mV.
+
+## Sign-off
+
+`signoff` is the project's sign-off command, installed on the machine and needed by the tests. It runs the
+benches at every corner and mismatch sample and holds each figure to the specification. Only a last line of
+SIGNOFF PASS is signed off. While signoff/pending lists open rows, the verdict is SIGNOFF OPEN at best.
+
+```
+make            # typical-corner characterisation of the whole circuit, with its table
+make test       # control-logic test, measurement-script tests, then signoff run on each configuration
+.ci/run         # what CI runs: installs the Python packages that the tests use, then make test
+```
+
+`signoff sim signoff/readout.toml BENCH --corner tt` runs one bench at one corner while designing. The block
+benches are tb_det_bias, tb_ftd_stage, tb_gain_stage, tb_sf_buffer and tb_bias_gen.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V |
+| en | input | 1.8 V CMOS, powers the bias and every stage |
+| en_idet | input | 1.8 V CMOS, 5 uA into the detector drain (current-driven mode) when high |
+| det | analog | detector drain |
+| outp, outn | output | differential output, 200 fF load each, common mode about 0.63 V |
+
+readout_ctrl (rtl/readout_ctrl.sv) drives en and en_idet from clk (50 MHz), rst_n, cfg_enable and cfg_mode,
+and raises ready 144 clocks after en, or 16 clocks after any change of en_idet.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit a block, and the top level readout.spice with wire loads |
+| benches/ | ngspice decks: whole-circuit benches, block benches, the detector model |
+| scripts/ | measurements (bit checker, compression fit, settling, noise contributors) and the PRBS generator |
+| rtl/, tb/ | control logic and its sequence test |
+| signoff/ | sign-off configurations, the locked limits copy, the pending list |
+| tests/ | unit tests of the scripts, planted faults in tests/faults/ |
+| doc/ | design review table and failure notes |
