@@ -3,7 +3,7 @@ tb_bias_gen: bias_gen start-up, power-down and outputs into block-input stand-in
 .param tstart=50n
 .param tend={tstart+tramp}
 .param ten={tend+4u}
-.param idd_design=0.62m
+.param idd_design=0.72m
 
 * supply ramp and enable
 vdd vdd 0 dc {vdd} pwl(0 0 {tstart} 0 {tend} {vdd})

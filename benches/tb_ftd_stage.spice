@@ -68,9 +68,9 @@ let m4_gds_ms = @m.x2.xm4.msky130_fd_pr__nfet_01v8[gds]*1e3
 let m4_vds = @m.x2.xm4.msky130_fd_pr__nfet_01v8[vds]
 let m4_vov = @m.x2.xm4.msky130_fd_pr__nfet_01v8[vgs]-@m.x2.xm4.msky130_fd_pr__nfet_01v8[vth]
 let m4_vdsat = @m.x2.xm4.msky130_fd_pr__nfet_01v8[vdsat]
-let mcn_gm_ms = @m.x2.xmcn.msky130_fd_pr__nfet_01v8[gm]*1e3
-let mcn_vds = @m.x2.xmcn.msky130_fd_pr__nfet_01v8[vds]
-let mcn_vdsat = @m.x2.xmcn.msky130_fd_pr__nfet_01v8[vdsat]
+let mcn_gm_ms = @m.x2.xmcn.msky130_fd_pr__nfet_01v8_lvt[gm]*1e3
+let mcn_vds = @m.x2.xmcn.msky130_fd_pr__nfet_01v8_lvt[vds]
+let mcn_vdsat = @m.x2.xmcn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 print isupply_ma idet_ua
 print vb_dc vbq_dc vg23 vcascode_n vcascode_p vtail_a vtail_b vdoubler_n vdoubler_p vout_p vout_n
 print m1_gm_ms m1_gds_ms m1_vds m1_vov m1_vdsat
@@ -124,7 +124,7 @@ if biased
   let n_loads = k*(onoise_r.x2.xrln.rsky130_fd_pr__res_generic_po^2+onoise_r.x2.xrlp.rsky130_fd_pr__res_generic_po^2)
   let n_coupling_50k = k*(onoise_r.x2.xrp.rbody^2+onoise_r.x2.xrp.rhead^2+onoise_r.x2.xrn.rbody^2+onoise_r.x2.xrn.rhead^2)
   let n_tails = k*(onoise.m.x2.xmb.msky130_fd_pr__nfet_01v8^2+onoise.m.x2.xmta.msky130_fd_pr__nfet_01v8^2+onoise.m.x2.xmtb.msky130_fd_pr__nfet_01v8^2+onoise_r.x2.xrt.rbody^2+onoise_r.x2.xrt.rhead^2+onoise.m.x2.xct.msky130_fd_pr__nfet_01v8^2)
-  let n_cascodes = k*(onoise.m.x2.xmcn.msky130_fd_pr__nfet_01v8^2+onoise.m.x2.xmcp.msky130_fd_pr__nfet_01v8^2)
+  let n_cascodes = k*(onoise.m.x2.xmcn.msky130_fd_pr__nfet_01v8_lvt^2+onoise.m.x2.xmcp.msky130_fd_pr__nfet_01v8_lvt^2)
   let n_g23_50k = k*(onoise_r.x2.xrg23.rbody^2+onoise_r.x2.xrg23.rhead^2)
   let n_vbq = k*(onoise_r.x2.xrb.rbody^2+onoise_r.x2.xrb.rhead^2+onoise.m.x2.xcb.msky130_fd_pr__nfet_01v8^2+onoise.m.xmr.msky130_fd_pr__nfet_01v8^2)
   let n_current_source = k*(onoise.m.x1.xms.msky130_fd_pr__pfet_01v8^2+onoise.m.x1.xmc.msky130_fd_pr__pfet_01v8^2+onoise.m.x1.xmd.msky130_fd_pr__pfet_01v8^2+onoise.m.x1.xcf.msky130_fd_pr__pfet_01v8^2+onoise_r.x1.xrf.rbody^2+onoise_r.x1.xrf.rhead^2)

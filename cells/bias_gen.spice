@@ -1,4 +1,4 @@
-* Constant-gm bias with start-up, power-down and the vb and vcm replicas
+* Constant-gm bias with a Vgs/R branch for the doubler, start-up, power-down and the vb and vcm replicas
 .subckt bias_gen vdd vss en ib_det ib_ftd ib_g1 ib_g2 ib_g3 ib_sf vb vcm
 
 * enable inverter
@@ -20,8 +20,30 @@ XMP2C n1 pcas s2 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=
 XMB1 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ leaves about 0.2 V across the mirror units
 XMB2 pcas n1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=5 ad=1.392 as=1.392 pd=11.34 ps=11.34 $ 25 uA
 
+* Vgs/R branch for the doubler
+* The doubler's cascodes leave saturation once its load drop nears their threshold. The
+* constant-gm current rises 1.46 times at ss, 85 C and low resistors, so ib_ftd and the vb
+* replica take a current of XMR1's Vgs over poly instead, whose drop across RL moves far less.
+* XMR1 is biased from p1, so this loop starts with the beta multiplier and has no zero state.
+XMR3 sense p1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ about 2.7 uA
+XMR1 sense rtop vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ about 2 uA/um, Vgs near 0.71 V at tt
+XMR2 p2 sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low gm, loop unity gain 12 to 20 MHz
+XCR vss sense vss vss sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 0.85 pF, dominant pole, over 70 degrees of phase margin
+XMQ1 sq p2 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 50 uA unit
+XMQ1C p2 pcas sq vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ cascode unit
+XMQ2 sx p2 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 50 uA unit
+XMQ2C rtop pcas sx vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ cascode unit
+* Mostly high_po, whose smaller temperature coefficient keeps ib_ftd at ss and 85 C near the
+* constant-gm value. An all-generic_po resistor would hold the load drop better, at 3% more noise there.
+XRX1 rtop rmid sky130_fd_pr__res_generic_po w=2 l=83.9 $ about 2.1 kohm
+XRX2 rmid vss vss sky130_fd_pr__res_high_po w=2 l=73.7 $ about 12.2 kohm, 50 uA at tt with XRX1
+
+* gate filter of the Vgs/R outputs, about 4 MHz, keeps the loop's noise out of ib_ftd and vb
+XRF p2 p2f vss sky130_fd_pr__res_high_po w=0.35 l=19.56 $ 20 kohm
+XCF vdd p2f vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=8 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ about 2 pF of gate area
+
 * reference outputs, 50 uA each
-XMO1 so1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 50 uA unit
+XMO1 so1 p2f vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 50 uA unit, Vgs/R
 XMO1C ib_ftd pcas so1 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ cascode unit
 XMO2 so2 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 50 uA unit
 XMO2C ib_g1 pcas so2 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ cascode unit
@@ -34,10 +56,10 @@ XMO5C ib_sf pcas so5 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5
 XMD ib_det n1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ one finger of XMN1, 5 uA
 
 * vb replica, doubler gate over its tail level
-XMV1 sv p1 vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ two units, 100 uA
+XMV1 sv p2f vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ two units, 100 uA, Vgs/R like ib_ftd
 XMV1C vb pcas sv vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ two cascode units
 XMV2 vb vb vt vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20 uA/um, one doubler finger
-* I*R follows the tail's Vdsat because the bias holds gm*R constant
+* The replica carries the doubler's Vgs/R current, so the tails sit at 0.34 to 0.37 V at every corner, low resistors included
 XRV vt vss sky130_fd_pr__res_generic_po w=2 l=125 $ about 3.1 kohm, 0.3 V at tt
 
 * vcm replica
@@ -59,5 +81,7 @@ XMN3 n1 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XMN4 kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, holds the start-up off
 XMN5 vb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, discharges the vb filter
 XMN6 vcm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, XMC1 is off
+XMP5 p2 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, only holds a gate node
+XMN7 sense enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, holds the Vgs/R loop off
 
 .ends bias_gen
