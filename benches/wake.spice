@@ -9,7 +9,7 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 vclk clk 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 vrst rst_n 0 pwl(0 0 1.2u 0 1.2001u {vdd})
 venable cfg_enable 0 pwl(0 0 1.505u 0 1.5051u {vdd})
-vmode cfg_mode 0 pwl(0 0 4.535u 0 4.5351u {vdd})
+vmode cfg_mode 0 pwl(0 0 6.775u 0 6.7751u {vdd})
 
 * Control logic co-simulated in Icarus
 .model logic_in adc_bridge(in_low={0.3 * vdd} in_high={0.7 * vdd} rise_delay=10p fall_delay=10p)
@@ -32,20 +32,19 @@ cload_n outn 0 200f
 * Two bursts of 254 lead-in and 127 counted bits, each set to 2 mVpp at the
 * detector in its mode: open-drain first, current-driven after the change
 .include benches/prbs7_wake.spice
-vscale scale 0 pwl(0 {det_incident(2m, 0)} 4.56u {det_incident(2m, 0)} 4.5601u {det_incident(2m, 5u)})
+vscale scale 0 pwl(0 {det_incident(2m, 0)} 6.8u {det_incident(2m, 0)} 6.8001u {det_incident(2m, 5u)})
 bstim stim 0 v = v(scale) * v(pattern)
 
 .control
 save outp outn ready en en_idet vdd i(vdd) i(v.xdetector.vsense)
-tran 20p 5.015u 0 50p
+tran 20p 7.255u 0 50p
 let vout = v(outp) - v(outn)
 let vready = v(ready)
-* The gate still settles through the 1.5 pF at ready, at a few nA of
-* displacement current, so the open-drain current is averaged over the
-* counted open-drain bits
-meas tran idet_open avg i(v.xdetector.vsense) from=4.4u to=4.527u
-meas tran idet_driven avg i(v.xdetector.vsense) from=4.88u to=5.007u
-meas tran isupply avg i(vdd) from=4.146u to=5.007u
+* The open-drain current is averaged over the counted open-drain bits, where
+* the gate's settling through the 1.5 pF is down to a small fraction of a nA
+meas tran idet_open avg i(v.xdetector.vsense) from=6.64u to=6.767u
+meas tran idet_driven avg i(v.xdetector.vsense) from=7.12u to=7.247u
+meas tran isupply avg i(vdd) from=6.386u to=7.247u
 let idet_open_na = idet_open * 1e9
 let idet_driven_ua = idet_driven * 1e6
 let isupply_ma = -isupply * 1e3

@@ -149,9 +149,12 @@ Second review
        currents rise and the doubler's load drop grows, which the headroom
        budget did not check.
      - medium
-     - Checked in simulation. The bias currents rise 1.46 times there, and
-       the doubler devices and their cascodes stay saturated.
-     - Rows gain_crossing and noise_crossing in signoff/crossings.toml.
+     - Held in simulation. The doubler's cascodes were in triode there.
+       They are now low-threshold devices, and ib_ftd and the vb replica take
+       a Vgs/R current whose load drop moves far less with the resistors.
+     - Rows gain_crossing and noise_crossing in signoff/crossings.toml. Gain
+       28.4 dB and every doubler device saturated there, but no figure by the
+       detector-current guard (S1), and noise 4.28 nV/rtHz (S2). Open, listed.
 
 Found in simulation
 -------------------
@@ -183,3 +186,11 @@ Found in simulation
      - Three attempts (failure notes) brought the chain from 4.55 to
        3.81 nV/rtHz at tt.
      - Noise row, pending.
+   * - S3
+     - ready rose 144 clocks after en, while the gate node still settled
+       through the 1.5 pF with about 0.4 us rather than the planned 0.2 us,
+       and the detector saw 1.1 nA in open-drain mode against 1 nA.
+     - medium
+     - readout_ctrl waits 240 clocks before en_idet follows cfg_mode, so
+       ready rises 256 clocks after en.
+     - Wake row and its open-drain current guard, 0.01 nA. Fixed.

@@ -122,14 +122,17 @@ resistor corners alone move a resistor-defined current by 13 to 15%, so no
 untrimmed reference built from the kit's poly resistors holds 10%. Not fixed.
 The affected rows stay pending with their unguarded figures.
 
-Open-drain detector current read during the gate's settling
------------------------------------------------------------
+Input network still settling when ready rose
+--------------------------------------------
 
-The wake bench first averaged the detector current from 3.0 us, 1.5 us after en.
-The gate node still settles through the 1.5 pF there, as vbq follows its filter,
-and the displacement current read 12 nA against the 1 nA guard. The bench now
-takes the open-drain current just before the first burst, where it is about
-1 nA or less.
+The wake bench checks that the detector current stays under 1 nA in open-drain
+mode. With the plan's 128-clock start-up wait it read 1.1 nA over the counted
+open-drain bits, and 2.3 nA just before them. That current is the gate node's
+settling through the 1.5 pF, as vbq follows its filter. The plan took the vb
+filter's time constant as 0.2 us, and twelve of them fitted into 128 clocks,
+but with the tail capacitances and the 10 kohm to the gate the network settles
+with about 0.4 us. readout_ctrl now waits 240 clocks (4.8 us), and the current
+over the counted open-drain bits is 0.01 nA.
 
 Figures away from the budget
 ----------------------------
@@ -142,3 +145,32 @@ same reason at the buffer, and because the short-channel pairs of the last gain
 stage stay linear beyond the square-law estimate. Noise is 3.81 nV/rtHz against
 about 2.8, as explained above. Bandwidth (1.87 GHz), power (36.2 mW) and
 start-up (0.55 us) are near their budgets.
+
+Doubler out of headroom at ss, 85 C and low resistors
+-----------------------------------------------------
+
+At this crossing the constant-gm currents rise 1.46 times, and the doubler's
+load drop grew to 0.77 V while its tails sat at 0.44 V. With regular-threshold
+cascodes M1 to M4 had 0.18 V across them against 0.16 V of Vov, and the chain's
+gain fell to 26.6 dB (ac bench on signoff/crossings.toml). Low-threshold
+cascodes gave M1 to M4 0.26 V, but left the cascodes themselves in triode,
+0.23 V against 0.33 V of Vov, at 27.7 dB. The cascodes' margin is about their
+threshold less the load drop, whatever the supply, so the fix is in the
+current. ib_ftd and the vb replica now take a current of a device's Vgs over
+poly from a small loop in bias_gen, whose load drop moves far less with the
+resistors. At the crossing the load drop is now 0.61 V, M1 to M4 keep 272 mV
+above Vov and the cascodes 58 mV, and the gain is 28.4 dB.
+
+Making all of that loop's resistor res_generic_po, like the loads, would give
+the cascodes 91 mV at the crossing but costs 3.1% of noise at slow_hot, where
+that resistor rises 25%. It is 85% res_high_po, for 58 mV and 1.7% of noise.
+
+The first version of the loop, a source follower into the PMOS diode, ran out of
+headroom at ss and 0 C, where the diode needs 1.16 V. A common-source gain
+device into the diode, with a mirrored copy feeding the resistor, fixed it. Its
+first compensation left about 10 degrees of phase margin, with the p2 pole near
+60 MHz below a 90 MHz unity gain. A lower sense current, a long gain device and
+0.85 pF on the sense node now give 73 to 84 degrees, and the bias_loop bench
+shows under 1% of overshoot at every corner. A 1.7 pF capacitor there slowed the
+whole circuit's start-up to 1.1 us, because the sense node slews on 2.7 uA, so
+it was halved.

@@ -1,6 +1,7 @@
 // Power-up and mode sequencing for the detector readout.
 //
-// cfg_enable raises en and starts a 128-clock wait for the bias to settle. At the
+// cfg_enable raises en and starts a 240-clock wait for the bias and the input
+// network to settle (twelve time constants of the vb filter, about 0.4 us). At the
 // end of it en_idet takes cfg_mode, and ready follows after a further 16 clocks
 // for the input coupling to settle. A cfg_mode change in the running state or in
 // that 16-clock wait switches en_idet and restarts the 16-clock count, so ready
@@ -10,7 +11,7 @@
 `timescale 1ns / 1ps
 
 module readout_ctrl #(
-    parameter int unsigned START_CLOCKS  = 128,
+    parameter int unsigned START_CLOCKS  = 240,
     parameter int unsigned SETTLE_CLOCKS = 16
 ) (
     input  logic clk,

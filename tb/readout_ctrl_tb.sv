@@ -3,7 +3,7 @@
 
 module readout_ctrl_tb;
 
-    localparam int START = 128;
+    localparam int START = 240;
     localparam int SETTLE = 16;
 
     logic clk = 1'b0;
@@ -93,6 +93,9 @@ module readout_ctrl_tb;
     endtask
 
     initial begin
+        if (dut.START_CLOCKS != START || dut.SETTLE_CLOCKS != SETTLE)
+            fail("the test's wait lengths differ from the design's");
+
         // Reset
         #1 rst_n = 1'b0;
         #2;
