@@ -1,7 +1,7 @@
 # Readout front end: characterisation, tests and sign-off
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise compression power startup link wake
+BENCHES := ac noise compression power startup link wake bias_loop
 PYTHON ?= python3
 
 .PHONY: all characterise rtl logic-test unit-test signoff test clean
@@ -12,8 +12,10 @@ all: characterise
 characterise: rtl
 	@mkdir -p build
 	@for bench in $(BENCHES); do \
-	  signoff sim signoff/readout.toml $$bench --corner tt || exit 1; \
-	done | tee build/characterise.log | grep -E '^(row|[a-z_]+ tt:)'
+	  signoff sim signoff/readout.toml $$bench --corner tt --samples 0 || exit 1; \
+	done > build/characterise.log
+	@echo "Typical corner, schematics with wire loads (signoff sim, log in build/characterise.log)"
+	@grep -E '^row ' build/characterise.log | sed -e 's/^row //' -e 's/; .*//'
 
 rtl: build/rtl/readout_ctrl.vvp
 

@@ -28,13 +28,13 @@ First review
      - Gain budgeted as gm times RL in parallel with ro from the operating
        point. Gain-stage pairs at L 0.18 um, doubler drains cascoded.
      - Gain row at every corner and the ac bench's operating-point listing.
-       31.56 dB at tt, met. The other corners print no figure (see S1).
+       31.58 dB at tt, met. The other corners print no figure (see S1).
    * - DR2
      - Noise budget short by the first gain stage and silent on slow_hot,
        leaving about 3.5 nV/rtHz there with no margin.
      - high
      - Doubler near 25 mS per device and the gain-stage line corrected.
-     - Noise row and the noise bench's contributor list. 3.81 nV/rtHz at tt,
+     - Noise row and the noise bench's contributor list. 3.82 nV/rtHz at tt,
        missed, because of flicker noise that the budget left out (S2).
    * - DR3
      - vb reaches M4 almost one to one, so a plain replica's noise and the
@@ -50,7 +50,7 @@ First review
      - Loads of res_generic_po of 123 um^2 (gain stages) and 160 um^2
        (doubler).
      - op1db_mismatch row over 20 samples, with each sample's offset printed.
-       729 to 861 mVppd with offsets of -59 to +72 mV, met.
+       742 to 884 mVppd with offsets of -87 to +141 mV, met.
    * - DR5
      - The wake bench counted bits only while ready was high, so a dead
        controller passed.
@@ -128,7 +128,7 @@ Second review
      - The ac bench prints no bw_ghz until the extracted netlists are in the
        chain, and prints the schematic's figure as bw_schematic_ghz.
      - Bandwidth row, pending until the layouts exist. 1.87 GHz at tt and
-       1.68 GHz at slow_hot on schematics.
+       1.67 GHz at slow_hot on schematics.
    * - R3
      - A model with low-pass poles only passes long runs of equal bits that
        the two high-pass corners of the circuit lose.
@@ -143,7 +143,7 @@ Second review
      - medium
      - After each ramp the startup bench drops en and raises it twice, and
        reports the worst settling of the ramp and of each en edge.
-     - Start-up row at every corner and both ramps. 0.55 to 0.81 us, met.
+     - Start-up row at every corner and both ramps. 0.77 to 0.93 us, met.
    * - R5
      - At slow transistors, low resistors, 85 C and 1.71 V the constant-gm
        currents rise and the doubler's load drop grows, which the headroom
@@ -184,7 +184,7 @@ Found in simulation
        about twice their thermal noise, which the noise budget left out.
      - high
      - Three attempts (failure notes) brought the chain from 4.55 to
-       3.81 nV/rtHz at tt.
+       3.82 nV/rtHz at tt.
      - Noise row, pending.
    * - S3
      - ready rose 144 clocks after en, while the gate node still settled

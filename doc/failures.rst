@@ -32,7 +32,7 @@ against 3.8 budgeted, and the four are two thirds of the total. Flicker noise
 falls only with gate area, which the input capacitance and the bandwidth bound.
 L of 0.18 and 0.25 um helped little.
 
-Three attempts were made, each judged on the whole chain at tt (noise, ac and
+Three attempts were made on the doubler, each judged on the whole chain at tt (noise, ac and
 power benches) against a floor of 1.5 GHz at slow_hot on schematics, to leave
 room for extraction.
 
@@ -55,7 +55,8 @@ doubler flicker, 4.3 of doubler thermal noise and 2.9 from the rest. Flicker
 power times input capacitance is about constant for a given device, so the
 bandwidth caps the flicker term near its present value, and halving the thermal
 term would need two to three times the doubler current, about 25 mW more than
-the 43 mW allows. The row stays pending with 3.81 nV/rtHz as its best figure.
+the 43 mW allows. The bias change for the low-resistor crossing (below) left
+3.82 nV/rtHz at tt, and the row stays pending with that figure.
 The levers left are outside the doubler: a larger gate-bias resistor, a quieter
 first gain stage, or a lower bandwidth target.
 
@@ -138,13 +139,13 @@ Figures away from the budget
 ----------------------------
 
 Against the plan's expectations at tt, the first whole-circuit run gives more
-gain (31.56 dB against about 29) because the cascoded doubler gives about
+gain (31.58 dB against about 29) because the cascoded doubler gives about
 10.4 dB against 8.5 and the buffer loses 1.3 dB against 2.5, its body effect
 being smaller than planned. Compression is 806 mVppd against about 550 for the
 same reason at the buffer, and because the short-channel pairs of the last gain
-stage stay linear beyond the square-law estimate. Noise is 3.81 nV/rtHz against
-about 2.8, as explained above. Bandwidth (1.87 GHz), power (36.2 mW) and
-start-up (0.55 us) are near their budgets.
+stage stay linear beyond the square-law estimate. Noise is 3.82 nV/rtHz against
+about 2.8, as explained above. Bandwidth (1.87 GHz), power (36.3 mW) and
+start-up (0.79 us) are near their budgets.
 
 Doubler out of headroom at ss, 85 C and low resistors
 -----------------------------------------------------

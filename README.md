@@ -36,22 +36,27 @@ Nothing is extracted yet.
 
 | Row | Limit | tt | Worst other corner | Bench | Status |
 |---|---|---|---|---|---|
-| Mid-band gain at 100 MHz | 26 dB min | 31.56 dB | 31.49 dB (fast_cold) | ac | met at tt; other corners print no figure (detector-current guard) |
-| -3 dB bandwidth | 1.0 GHz min, extracted | 1.87 GHz | 1.68 GHz (slow_hot) | ac | schematic only, printed as bw_schematic_ghz; pending the layouts |
+| Mid-band gain at 100 MHz | 26 dB min | 31.58 dB | 31.91 dB (slow_hot) | ac | met at tt; other corners print no figure (detector-current guard) |
+| -3 dB bandwidth | 1.0 GHz min, extracted | 1.87 GHz | 1.67 GHz (slow_hot) | ac | schematic only, printed as bw_schematic_ghz; pending the layouts |
 | Gain peaking | 1.5 dB max | 0.017 dB | 0.036 dB (fast_cold) | ac | met at tt; other corners guarded |
-| Input-referred noise at 100 MHz | 3.5 nV/rtHz max | 3.81 nV/rtHz | 3.98 nV/rtHz (slow_hot) | noise | missed |
-| Output 1 dB compression at 200 MHz | 400 mVppd min | 806 mVppd | 675 mVppd (slow_cold) | compression | met at tt; other corners guarded |
-| Same, 20 mismatch samples at tt | 400 mVppd min | 729 to 861 mVppd | | compression | met |
-| Total power | 43 mW max | 36.2 mW | | power | met |
-| Start-up, ramps of 10 ns and 10 us, then en off and on twice | 2 us max | 0.55 us | 0.81 us (slow_hot) | startup | met |
+| Input-referred noise at 100 MHz | 3.5 nV/rtHz max | 3.82 nV/rtHz | 4.04 nV/rtHz (slow_hot) | noise | missed |
+| Output 1 dB compression at 200 MHz | 400 mVppd min | 806 mVppd | 679 mVppd (slow_cold) | compression | met at tt; other corners guarded |
+| Same, 20 mismatch samples at tt | 400 mVppd min | 742 to 884 mVppd | | compression | met |
+| Total power | 43 mW max | 36.3 mW | | power | met |
+| Start-up, ramps of 10 ns and 10 us, then en off and on twice | 2 us max | 0.79 us | 0.93 us (slow_hot) | startup | met |
 | Link, PRBS-7 at 1 Gb/s, 2 mVpp | 0 bits | 0 | 0 unguarded | link | met at tt; other corners guarded |
 | Wake-up under the control logic | 0 bits | 0 | | wake | met |
+| Overshoot of the Vgs/R bias loop (own row) | 20% max | 0.62% | 0.76% (slow_hot) | bias_loop | met |
 
 The figures at the three non-typical corners come from the same runs, read from their logs with the
 detector-current guard set aside. The benches themselves print no figure there, because the detector current
 follows the constant-gm bias (3.55 to 5.94 uA) and leaves the 5 uA plus or minus 10% window. signoff/pending
 lists every row that is not met, with its figures and reason, and doc/failures.rst explains each design
-failure. The untrimmed output offset over the 20 samples spans -59 to +72 mV.
+failure. The untrimmed output offset over the 20 samples spans -87 to +141 mV.
+
+signoff/crossings.toml holds a corner that the locked ones leave out: ss, 85 C, 1.71 V with low resistors,
+where the constant-gm currents are highest. There the schematic gives 28.43 dB and 4.28 nV/rtHz with every
+doubler device saturated, read from its logs for the same guard reason (`signoff run signoff/crossings.toml`).
 
 ## Sign-off
 
