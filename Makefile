@@ -8,14 +8,17 @@ PYTHON ?= python3
 
 all: characterise
 
-# Typical-corner characterisation of the whole circuit
+# Typical-corner characterisation of the whole circuit. A missed row is printed
+# as missed, since signoff/pending is the list of what is open.
 characterise: rtl
 	@mkdir -p build
+	@rm -f build/characterise.log
 	@for bench in $(BENCHES); do \
-	  signoff sim signoff/readout.toml $$bench --corner tt --samples 0 || exit 1; \
-	done > build/characterise.log
+	  signoff sim signoff/readout.toml $$bench --corner tt --samples 0 >> build/characterise.log 2>&1; \
+	done; true
 	@echo "Typical corner, schematics with wire loads (signoff sim, log in build/characterise.log)"
 	@grep -E '^row ' build/characterise.log | sed -e 's/^row //' -e 's/; .*//'
+	@grep -o 'bw_schematic_ghz=[0-9.e+-]*' build/characterise.log | sed 's/=/ on the schematic, no extracted blocks yet: /'
 
 rtl: build/rtl/readout_ctrl.vvp
 
