@@ -24,8 +24,8 @@ XRLP vdd dp sky130_fd_pr__res_generic_po w=8 l=20
 
 * tails from the 50 uA diode
 * 100 fingers against one, same finger width. At 0.3 V of drain they carry about 4.6 mA, which
-* gives about 31 mS per device. Leave them short of 5 mA: with the currents 1.8 times up at ss,
-* 85 C and low resistors, the cascodes already sit at vdsat.
+* gives about 31 mS per device. Leave them short of 5 mA: at ss, 85 C and low resistors the
+* cascodes keep only about 60 mV above their Vov.
 XMB ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMTA sa tgate vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=500 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58
 XMTB sb tgate vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=500 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58
