@@ -15,7 +15,7 @@ import numpy as np
 
 sys.path.insert(0, __file__.rsplit("/", 1)[0])
 import prbs  # noqa: E402
-import wave  # noqa: E402
+import waveform  # noqa: E402
 
 REFERENCE_GAIN_DB = 26.0
 
@@ -45,7 +45,7 @@ def counted_bits(windows, bit_ns):
 def check(time_ns, vout, centres, expected, vin_pp, bit_ns, max_delay_ns, ready=None, ready_high=None):
     """Return (errors, delay_ns, mean, threshold) for the counted bits."""
     if centres.max() + max_delay_ns > time_ns[-1]:
-        raise wave.WaveError(f"the waveform ends at {time_ns[-1]:.2f} ns, before the last counted bit")
+        raise waveform.WaveError(f"the waveform ends at {time_ns[-1]:.2f} ns, before the last counted bit")
     signs = 2.0 * expected - 1.0
     delays = np.arange(-bit_ns / 2, max_delay_ns, bit_ns / 50.0)
     scores = np.array([np.dot(np.interp(centres + delay, time_ns, vout), signs - signs.mean()) for delay in delays])
@@ -85,13 +85,13 @@ def main(argv=None):
 
     columns = [args.out] + ([args.ready] if args.ready else [])
     try:
-        time, vectors = wave.read(args.wave, columns)
+        time, vectors = waveform.read(args.wave, columns)
         centres, expected = counted_bits(args.window, args.bit_ns)
         errors, delay, mean, threshold = check(
             time * 1e9, vectors[args.out], centres, expected, args.vin_pp, args.bit_ns, args.max_delay_ns,
             vectors.get(args.ready), args.ready_high)
-    except wave.WaveError as error:
-        wave.fail(str(error))
+    except waveform.WaveError as error:
+        waveform.fail(str(error))
     print(f"{args.name}_counted = {len(centres)}")
     print(f"{args.name}_delay_ns = {delay:.3f}")
     print(f"{args.name}_threshold_mv = {threshold * 1e3:.3f}")

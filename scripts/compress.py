@@ -12,7 +12,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, __file__.rsplit("/", 1)[0])
-import wave  # noqa: E402
+import waveform  # noqa: E402
 
 
 def fit(time, values, freq):
@@ -27,13 +27,13 @@ def steps(time, vin, vout, freq, first_ns, step_ns, count, settle_cycles):
     """(input amplitude, output amplitude, output mean) for each step."""
     period = 1.0 / freq
     if time[-1] < (first_ns + count * step_ns) * 1e-9 - period:
-        raise wave.WaveError(f"the waveform ends at {time[-1] * 1e9:.1f} ns, before the last step")
+        raise waveform.WaveError(f"the waveform ends at {time[-1] * 1e9:.1f} ns, before the last step")
     result = []
     for index in range(count):
         begin = (first_ns + index * step_ns) * 1e-9 + settle_cycles * period
         cycles = int(((first_ns + (index + 1) * step_ns) * 1e-9 - begin) / period)
         if cycles < 2:
-            raise wave.WaveError("fewer than two whole cycles per step after settling")
+            raise waveform.WaveError("fewer than two whole cycles per step after settling")
         grid = begin + np.linspace(0.0, cycles * period, 64 * cycles, endpoint=False)
         ain, _ = fit(grid, np.interp(grid, time, vin), freq)
         aout, mean = fit(grid, np.interp(grid, time, vout), freq)
@@ -67,13 +67,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        time, vectors = wave.read(args.wave, [args.vin, args.out])
+        time, vectors = waveform.read(args.wave, [args.vin, args.out])
         levels = steps(time, vectors[args.vin], vectors[args.out], args.freq, args.first_ns, args.step_ns,
                        args.steps, args.settle_cycles)
-    except wave.WaveError as error:
-        wave.fail(str(error))
+    except waveform.WaveError as error:
+        waveform.fail(str(error))
     if min(ain for ain, _, _ in levels) <= 0:
-        wave.fail("an input step has no tone")
+        waveform.fail("an input step has no tone")
 
     for index, (ain, aout, mean) in enumerate(levels):
         print(f"step{index}: in {2e3 * ain:.3f} mVpp, out {2e3 * aout:.2f} mVppd, gain {20 * np.log10(aout / ain):.3f} dB, "
@@ -81,7 +81,7 @@ def main(argv=None):
     print(f"out_offset_mv = {1e3 * levels[0][2]:.3f}")
     point = one_db_point(levels)
     if point is None:
-        wave.fail("the gain never fell by 1 dB within the sweep")
+        waveform.fail("the gain never fell by 1 dB within the sweep")
     print(f"op1db_mvppd = {1e3 * point:.2f}")
 
 

@@ -11,7 +11,7 @@ import re
 import sys
 
 sys.path.insert(0, __file__.rsplit("/", 1)[0])
-import wave  # noqa: E402
+import waveform  # noqa: E402
 
 LINE = re.compile(r"^\s*onoise[_.](\S+)\s*=\s*(\S+)\s*$")
 
@@ -24,7 +24,7 @@ def contributions(text):
             try:
                 gain = float(line.split()[1])
             except (IndexError, ValueError):
-                raise wave.WaveError(f"garbled gain line '{line.strip()}'") from None
+                raise waveform.WaveError(f"garbled gain line '{line.strip()}'") from None
             continue
         match = LINE.match(line)
         if not match or match[1] == "spectrum":
@@ -33,15 +33,15 @@ def contributions(text):
         try:
             found[name] = float(match[2])
         except ValueError:
-            raise wave.WaveError(f"garbled noise line '{line.strip()}'") from None
+            raise waveform.WaveError(f"garbled noise line '{line.strip()}'") from None
     if not found:
-        raise wave.WaveError("no per-device noise lines")
+        raise waveform.WaveError("no per-device noise lines")
 
     # A device's parts (thermal, flicker, gate current) are listed under its own name
     found = {name: value for name, value in found.items()
              if not any(name.startswith(other + "_") or name.startswith(other + ".") for other in found if other != name)}
     if gain is None or gain <= 0:
-        raise wave.WaveError("no positive voc_gain line")
+        raise waveform.WaveError("no positive voc_gain line")
     return found, gain
 
 
@@ -54,9 +54,9 @@ def main(argv=None):
         with open(args.detail) as handle:
             found, gain = contributions(handle.read())
     except OSError as error:
-        wave.fail(f"{args.detail}: cannot read ({error.strerror})")
-    except wave.WaveError as error:
-        wave.fail(f"{args.detail}: {error}")
+        waveform.fail(f"{args.detail}: cannot read ({error.strerror})")
+    except waveform.WaveError as error:
+        waveform.fail(f"{args.detail}: {error}")
 
     total = sum(value ** 2 for value in found.values())
     print(f"largest contributors at 100 MHz, input-referred (total {1e9 * total ** 0.5 / gain:.3f} nV/rtHz):")

@@ -14,14 +14,14 @@ import sys
 import numpy as np
 
 sys.path.insert(0, __file__.rsplit("/", 1)[0])
-import wave  # noqa: E402
+import waveform  # noqa: E402
 
 
 def settle_time(time, current, begin, end, tolerance):
     """(settling time from begin, final value) of |current| over [begin, end)."""
     inside = (time >= begin) & (time < end)
     if inside.sum() < 20:
-        raise wave.WaveError(f"fewer than 20 samples between {begin * 1e6:.3f} and {end * 1e6:.3f} us")
+        raise waveform.WaveError(f"fewer than 20 samples between {begin * 1e6:.3f} and {end * 1e6:.3f} us")
     t, value = time[inside], np.abs(current[inside])
     final = value[t >= end - 0.05 * (end - begin)].mean()
     outside = np.nonzero(np.abs(value - final) > tolerance * final)[0]
@@ -37,7 +37,7 @@ def windows(time, supply, enable):
     """[(begin, end)] from the supply ramp and the edges of en."""
     full = supply[-1]
     if full <= 0:
-        raise wave.WaveError("the supply never rises")
+        raise waveform.WaveError("the supply never rises")
     ramp_end = time[np.argmax(supply >= 0.99 * full)]
     high = enable > 0.5 * full
     rises = time[1:][high[1:] & ~high[:-1]]
@@ -61,11 +61,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        time, vectors = wave.read(args.wave, [args.current, args.supply, args.enable])
+        time, vectors = waveform.read(args.wave, [args.current, args.supply, args.enable])
         spans = windows(time, vectors[args.supply], vectors[args.enable])
         results = [settle_time(time, vectors[args.current], begin, end, args.tolerance) for begin, end in spans]
-    except wave.WaveError as error:
-        wave.fail(str(error))
+    except waveform.WaveError as error:
+        waveform.fail(str(error))
 
     for (begin, end), (settle, final) in zip(spans, results):
         print(f"start at {begin * 1e6:.4f} us: settled in {settle * 1e6:.4f} us at {final * 1e3:.3f} mA")

@@ -14,7 +14,7 @@ import bits  # noqa: E402
 import compress  # noqa: E402
 import prbs  # noqa: E402
 import settle  # noqa: E402
-import wave  # noqa: E402
+import waveform  # noqa: E402
 
 
 def write_wave(path, time, **columns):
@@ -50,8 +50,8 @@ def test_garbled_file_fails(tmp_path):
 
 def test_missing_column_fails(tmp_path):
     path = write_wave(tmp_path / "w.txt", np.arange(5.0), vin=np.zeros(5))
-    with pytest.raises(wave.WaveError, match="no column vout"):
-        wave.read(path, ["vout"])
+    with pytest.raises(waveform.WaveError, match="no column vout"):
+        waveform.read(path, ["vout"])
 
 
 # PRBS
