@@ -19,28 +19,24 @@ let isupply_ma = -i(vdd) * 1e3
 echo "detector current $&idet_ua uA, supply current $&isupply_ma mA"
 
 * Operating point of every signal device
-foreach device xftd.xm1 xftd.xm2 xftd.xm3 xftd.xm4 xftd.xmcn xftd.xmcp xg1.xm1 xg1.xm2 xg2.xm1 xg2.xm2 xg3.xm1 xg3.xm2 xsf.xm1 xsf.xm2
-  set model = m.xdut.{$device}.msky130_fd_pr__nfet_01v8
-  strcmp cascode $device xftd.xmcn
-  if $cascode = 0
-    set model = m.xdut.{$device}.msky130_fd_pr__nfet_01v8_lvt
-  end
-  strcmp cascode $device xftd.xmcp
-  if $cascode = 0
-    set model = m.xdut.{$device}.msky130_fd_pr__nfet_01v8_lvt
-  end
-  set probe = @{$model}[gm]
+foreach model xftd.xm1.msky130_fd_pr__nfet_01v8 xftd.xm2.msky130_fd_pr__nfet_01v8
++ xftd.xm3.msky130_fd_pr__nfet_01v8 xftd.xm4.msky130_fd_pr__nfet_01v8
++ xftd.xmcn.msky130_fd_pr__nfet_01v8_lvt xftd.xmcp.msky130_fd_pr__nfet_01v8_lvt
++ xg1.xm1.msky130_fd_pr__nfet_01v8 xg1.xm2.msky130_fd_pr__nfet_01v8 xg2.xm1.msky130_fd_pr__nfet_01v8
++ xg2.xm2.msky130_fd_pr__nfet_01v8 xg3.xm1.msky130_fd_pr__nfet_01v8 xg3.xm2.msky130_fd_pr__nfet_01v8
++ xsf.xm1.msky130_fd_pr__nfet_01v8 xsf.xm2.msky130_fd_pr__nfet_01v8
+  set probe = @m.xdut.{$model}[gm]
   let op_gm = $probe * 1e3
-  set probe = @{$model}[gds]
+  set probe = @m.xdut.{$model}[gds]
   let op_gds = $probe * 1e3
-  set probe = @{$model}[vds]
+  set probe = @m.xdut.{$model}[vds]
   let op_vds = $probe
-  set probe = @{$model}[vgs]
-  set limit = @{$model}[vth]
+  set probe = @m.xdut.{$model}[vgs]
+  set limit = @m.xdut.{$model}[vth]
   let op_vov = $probe - $limit
-  set probe = @{$model}[id]
+  set probe = @m.xdut.{$model}[id]
   let op_id = $probe * 1e3
-  echo "op $device: id $&op_id mA, gm $&op_gm mS, gds $&op_gds mS, vds $&op_vds V, vov $&op_vov V"
+  echo "op $model: id $&op_id mA, gm $&op_gm mS, gds $&op_gds mS, vds $&op_vds V, vov $&op_vov V"
 end
 foreach device xdet.xms xdet.xmc
   set model = m.xdut.{$device}.msky130_fd_pr__pfet_01v8
