@@ -194,3 +194,42 @@ Found in simulation
      - readout_ctrl waits 240 clocks before en_idet follows cfg_mode, so
        ready rises 256 clocks after en.
      - Wake row and its open-drain current guard, 0.01 nA. Fixed.
+
+Changed plan under review
+-------------------------
+
+Two circuits change the architecture after the first landing. They are given
+here as they were put to the third review, before any sizing.
+
+*Detector current reference.* The detector current no longer copies the
+constant-gm current, which spreads from 3.55 to 6.82 uA over the corners and
+crossings against the bench detector's isat of 6.25 uA at a gate bias of 0.4 V.
+It is taken from the Vgs/R loop that already sets the doubler's current, where
+a device's Vgs is forced across a mostly res_high_po resistor. Over the four
+locked corners and the four crossings that loop's current spreads from 0.77 to
+1.27 times its typical value, against 0.75 to 1.44 for the constant-gm current.
+A single PMOS finger on the loop's filtered gate (p2f) gives a 1/16 copy into an
+NMOS diode of L 2 um in bias_gen, whose equal sink is the ib_det output. The
+nominal is 3.4 uA, so that Id/Isat is 0.55 at tt. The design window is
+0.3 <= Id/Isat <= 0.85 at the bench's gate bias of 0.4 V, which must hold at
+every corner, every crossing and every mismatch sample. The bench detector's
+isat follows the square of its soft overdrive, so with this current the
+current-driven mode holds (Id/Isat at most 0.85 at the highest current) for a
+gate bias of about 0.40 V and above. det_bias keeps its PMOS diode, gate filter,
+source and steering cascodes.
+
+*Doubler cascode bias.* The gates of the two low-threshold cascodes above M1 to
+M4 move from vdd to a node vcas fed from vdd through about 160 kohm of
+res_high_po and held to vss by about 1 pF of NMOS gate capacitance, an RC corner
+near 1 MHz. vcas draws no DC current, so it sits at vdd and the DC headroom of
+the landed doubler stays, while supply ripple at 10 and 100 MHz no longer moves
+the cascode gates. The ripple that still reaches the cascode sources through the
+loads and the cascodes' own output conductance (about 0.24 V/V at L 0.15 um)
+is reduced by lengthening the cascodes as the supply-rejection row (at least
+40 dB at 10 and 100 MHz, referred to the detector, at every corner) needs.
+M1 to M4 become nfet_01v8_lvt with more tail current and a smaller load, scaled
+so that the load drop stays at 0.61 V at ss, 85 C, 1.71 V and low resistors.
+
+*Power-down.* bias_gen pulls every NMOS mirror input (ib_ftd, ib_g1 to ib_g3,
+ib_sf) to vss and the ib_det output to vdd while en is low. The doubler's tail
+gate discharges through its 20 kohm filter resistor into the pulled ib_ftd.
