@@ -2,6 +2,7 @@
 *
 * The deck drives vdd, en_in, idet_in and stim, and sets vgdet.
 
+.include benches/operating.spice
 .include cells/readout.spice
 .include benches/detector.spice
 
@@ -9,7 +10,7 @@
 xbuf_en en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 xbuf_idet idet_in 0 0 vdd vdd en_idet sky130_fd_sc_hd__buf_2
 
-xdetector det stim voc detector vg={vgdet}
+xdetector det stim voc ratio detector vg={vgdet}
 xdut vdd 0 en en_idet det outp outn readout
 
 * Next-stage load on each output

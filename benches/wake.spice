@@ -1,7 +1,15 @@
 * Readout wake-up under its control logic: supply ramp, open-drain bits, mode change, current-driven bits
 .param vgdet=0.4
+.include benches/operating.spice
 .include cells/readout.spice
 .include benches/detector.spice
+.include benches/prbs7.spice
+
+* Bursts of 254 lead-in and 127 counted bits, open-drain first and
+* current-driven after the mode change
+.param burst1=6386n burst2=6866n tmode=6.775u
+.csparam burst1={burst1}
+.csparam burst2={burst2}
 
 vdd vdd 0 pwl(0 0 1u {vdd})
 
@@ -9,7 +17,7 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 vclk clk 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 vrst rst_n 0 pwl(0 0 1.2u 0 1.2001u {vdd})
 venable cfg_enable 0 pwl(0 0 1.505u 0 1.5051u {vdd})
-vmode cfg_mode 0 pwl(0 0 6.775u 0 6.7751u {vdd})
+vmode cfg_mode 0 pwl(0 0 {tmode} 0 {tmode + 100p} {vdd})
 
 * Control logic co-simulated in Icarus
 .model logic_in adc_bridge(in_low={0.3 * vdd} in_high={0.7 * vdd} rise_delay=10p fall_delay=10p)
@@ -24,40 +32,49 @@ xbuf_en en_logic 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 xbuf_idet idet_logic 0 0 vdd vdd en_idet sky130_fd_sc_hd__buf_2
 cready ready 0 5f
 
-xdetector det stim voc detector vg={vgdet}
+xdetector det stim voc ratio detector vg={vgdet}
 xdut vdd 0 en en_idet det outp outn readout
 cload_p outp 0 200f
 cload_n outn 0 200f
 
-* Two bursts of 254 lead-in and 127 counted bits, each set to 2 mVpp at the
-* detector in its mode: open-drain first, current-driven after the change
-.include benches/prbs7_wake.spice
-vscale scale 0 pwl(0 {det_incident(2m, 0)} 6.8u {det_incident(2m, 0)} 6.8001u {det_incident(2m, 5u)})
-bstim stim 0 v = v(scale) * v(pattern)
+* The incident amplitude follows the sensed current, so that the detector
+* swings 2 mVpp in either mode
+xburst1 pattern middle prbs7_burst start={burst1}
+xburst2 middle 0 prbs7_burst start={burst2}
+bstim stim 0 v = 2m * (1 - min(max(v(ratio), 0), 0.9)) / {det_resp(vgdet)} * v(pattern)
 
 .control
-save outp outn ready en en_idet vdd i(vdd) i(v.xdetector.vsense)
-tran 20p 7.255u 0 50p
+save outp outn voc ready ratio en en_idet vdd i(vdd) i(v.xdetector.vsense)
+let open_from = burst1 + 254n
+let open_to = burst1 + 381n
+let driven_from = burst2 + 254n
+let driven_to = burst2 + 381n
+let tstop = driven_to + 8n
+tran 20p $&tstop 0 50p
 let vout = v(outp) - v(outn)
 let vready = v(ready)
 * The open-drain current is averaged over the counted open-drain bits, where
 * the gate's settling through the 1.5 pF is down to a small fraction of a nA
-meas tran idet_open avg i(v.xdetector.vsense) from=6.64u to=6.767u
-meas tran idet_driven avg i(v.xdetector.vsense) from=7.12u to=7.247u
-meas tran isupply avg i(vdd) from=6.386u to=7.247u
+meas tran idet_open avg i(v.xdetector.vsense) from=$&open_from to=$&open_to
+meas tran idet_ratio avg v(ratio) from=$&driven_from to=$&driven_to
+meas tran isupply avg i(vdd) from=$&burst1 to=$&driven_to
 let idet_open_na = idet_open * 1e9
-let idet_driven_ua = idet_driven * 1e6
 let isupply_ma = -isupply * 1e3
 let ready_seen = vecmax(v(ready)) gt 0.9
-echo "detector current $&idet_open_na nA open-drain, $&idet_driven_ua uA current-driven, supply $&isupply_ma mA"
+echo "detector current $&idet_open_na nA open-drain, id/isat $&idet_ratio current-driven, supply $&isupply_ma mA"
 set wr_singlescale
 set wr_vecnames
-wrdata wake_wave.txt vout vready
-let guards = ready_seen and (abs(idet_open_na) lt 1) and (idet_driven_ua gt 4.5) and (idet_driven_ua lt 5.5) and (isupply_ma gt 10.6)
+wrdata wake_wave.txt vout voc vready
+let burst1_ns = burst1 * 1e9
+let burst2_ns = burst2 * 1e9
+echo "window $&burst1_ns 254 127" > wake_windows.txt
+echo "window $&burst2_ns 254 127" >> wake_windows.txt
+let guards = ready_seen and (abs(idet_open_na) lt 1) and (idet_ratio ge det_ratio_min) and (idet_ratio le det_ratio_max)
+let guards = guards and (isupply_ma gt isupply_min * 1e3)
 if guards
   echo "wake bits judged"
 else
-  echo "no figures: ready never rose, or a detector current or the supply current is off its design value"
+  echo "no figures: ready never rose, the open-drain current is 1 nA or more, id/isat is outside its window or the circuit is not biased"
 end
 .endc
 .end

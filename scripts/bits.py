@@ -1,7 +1,8 @@
 """Bit checker for the link and wake benches.
 
 Each window is a PRBS-7 stream that starts at START_NS, with LEAD bits of lead-in
-and COUNT counted bits after them. The chain's latency is found once, as the delay
+and COUNT counted bits after them. The deck writes its windows to a file, one
+'window START_NS LEAD COUNT' line each. The chain's latency is found once, as the delay
 in [-half a bit, max-delay) that best correlates the output with the counted bits. A counted
 bit is wrong when the output at the middle of its bit time is not beyond a quarter
 of the swing that 26 dB would give, on the correct side of the mean of the counted
@@ -29,6 +30,36 @@ def parse_window(text):
     if window[1] < 0 or window[2] <= 0:
         raise argparse.ArgumentTypeError(f"window '{text}' needs LEAD >= 0 and COUNT > 0")
     return window
+
+
+def read_windows(path):
+    """Windows from the deck's window file."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise waveform.WaveError(f"{path}: cannot read the windows ({error.strerror})") from error
+    windows = []
+    for words in lines:
+        if len(words) != 4 or words[0] != "window":
+            raise waveform.WaveError(f"{path}: '{' '.join(words)}' is not 'window START_NS LEAD COUNT'")
+        try:
+            windows.append(parse_window(":".join(words[1:])))
+        except argparse.ArgumentTypeError as error:
+            raise waveform.WaveError(f"{path}: {error}") from None
+    if not windows:
+        raise waveform.WaveError(f"{path}: no window")
+    return windows
+
+
+def source_swing(time_ns, vin, windows, bit_ns):
+    """Peak-to-peak swing of the detector voltage in each window, ones less zeros at the bit centres."""
+    swings = []
+    for window in windows:
+        centres, expected = counted_bits([window], bit_ns)
+        samples = np.interp(centres, time_ns, vin)
+        swings.append(float(samples[expected == 1].mean() - samples[expected == 0].mean()))
+    return swings
 
 
 def counted_bits(windows, bit_ns):
@@ -76,17 +107,30 @@ def main(argv=None):
     parser.add_argument("--out", default="vout", help="differential output column")
     parser.add_argument("--ready", help="ready column, a counted bit is wrong while it is low")
     parser.add_argument("--ready-high", type=float, default=0.9, help="ready level taken as high, V")
-    parser.add_argument("--window", type=parse_window, action="append", required=True, metavar="START_NS:LEAD:COUNT")
+    parser.add_argument("--window", type=parse_window, action="append", metavar="START_NS:LEAD:COUNT")
+    parser.add_argument("--windows", help="the deck's window file, instead of --window")
     parser.add_argument("--vin-pp", type=float, required=True, help="open-circuit detector swing, V peak to peak")
+    parser.add_argument("--vin", help="detector voltage column, whose swing must be --vin-pp within --vin-tolerance")
+    parser.add_argument("--vin-tolerance", type=float, default=0.05)
     parser.add_argument("--bit-ns", type=float, default=1.0)
     parser.add_argument("--max-delay-ns", type=float, default=2.0)
     parser.add_argument("--name", default="errors")
     args = parser.parse_args(argv)
 
-    columns = [args.out] + ([args.ready] if args.ready else [])
+    if bool(args.window) == bool(args.windows):
+        parser.error("give either --window or --windows")
+    columns = [args.out] + ([args.ready] if args.ready else []) + ([args.vin] if args.vin else [])
     try:
+        windows = args.window or read_windows(args.windows)
         time, vectors = waveform.read(args.wave, columns)
-        centres, expected = counted_bits(args.window, args.bit_ns)
+        if args.vin:
+            swings = source_swing(time * 1e9, vectors[args.vin], windows, args.bit_ns)
+            for index, swing in enumerate(swings):
+                print(f"{args.name}_window{index}_vin_mvpp = {swing * 1e3:.4f}")
+            off = [swing for swing in swings if abs(swing / args.vin_pp - 1) > args.vin_tolerance]
+            if off:
+                raise waveform.WaveError(f"the detector swing is {off[0] * 1e3:.4f} mVpp, not {args.vin_pp * 1e3:g} mVpp")
+        centres, expected = counted_bits(windows, args.bit_ns)
         errors, delay, mean, threshold = check(
             time * 1e9, vectors[args.out], centres, expected, args.vin_pp, args.bit_ns, args.max_delay_ns,
             vectors.get(args.ready), args.ready_high)

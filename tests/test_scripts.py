@@ -70,6 +70,15 @@ def test_pwl_starts_at_the_mean():
     assert points[-1][1] == pytest.approx(0.5 / 127)
 
 
+def test_burst_at_zero_and_its_subckt():
+    points = prbs.pwl_points(prbs.prbs7(127), [0.0], 1.0, 0.1)
+    assert points[0] == (0.0, pytest.approx(0.5 / 127))
+    assert points[1] == (pytest.approx(0.1), 0.5)
+    text = prbs.burst_subckt("burst", points)
+    assert text.startswith(".subckt burst out ref start=0\n")
+    assert "+ ) td={start}\n.ends burst\n" in text
+
+
 def test_pwl_bursts_must_not_overlap():
     with pytest.raises(ValueError, match="overlaps"):
         prbs.pwl_points(prbs.prbs7(10), [10.0, 15.0], 1.0, 0.1)
@@ -149,6 +158,53 @@ def test_short_waveform_fails(tmp_path):
     done = run("bits.py", path, "--window", "20:254:127", "--vin-pp", "2e-3")
     assert done.returncode != 0
     assert "before the last counted bit" in done.stderr
+
+
+def test_windows_file_and_detector_swing(tmp_path):
+    pattern = prbs.prbs7(381)
+    time, out = stream(pattern, 20.0, 0.3, 0.08)
+    _, voc = stream(pattern, 20.0, 0.0, 2e-3)
+    path = write_wave(tmp_path / "w.txt", time * 1e-9, vout=out, voc=voc)
+    (tmp_path / "windows.txt").write_text("window 20 254 127\n")
+    done = run("bits.py", path, "--windows", tmp_path / "windows.txt", "--vin", "voc", "--vin-pp", "2e-3")
+    assert done.returncode == 0, done.stderr
+    result = figures(done.stdout)
+    assert result["errors"] == 0
+    assert result["errors_window0_vin_mvpp"] == pytest.approx(2.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("swing", [1e-3, 4e-3, -2e-3])
+def test_detector_swing_off_its_value_fails(tmp_path, swing):
+    pattern = prbs.prbs7(381)
+    time, out = stream(pattern, 20.0, 0.3, 0.08)
+    _, voc = stream(pattern, 20.0, 0.0, swing)
+    path = write_wave(tmp_path / "w.txt", time * 1e-9, vout=out, voc=voc)
+    done = run("bits.py", path, "--window", "20:254:127", "--vin", "voc", "--vin-pp", "2e-3")
+    assert done.returncode != 0
+    assert "detector swing" in done.stderr
+
+
+def test_swing_taken_per_window_in_either_order():
+    pattern = prbs.prbs7(381)
+    time = np.arange(0.0, 900.0, 0.01)
+    _, first = stream(pattern, 20.0, 0.0, 2e-3, length_ns=900.0)
+    _, second = stream(pattern, 500.0, 0.0, 1e-3, length_ns=900.0)
+    voc = first + second
+    windows = [(20.0, 254, 127), (500.0, 254, 127)]
+    assert bits.source_swing(time, voc, windows, 1.0) == pytest.approx([2e-3, 1e-3], rel=1e-3)
+    assert bits.source_swing(time, voc, windows[::-1], 1.0) == pytest.approx([1e-3, 2e-3], rel=1e-3)
+
+
+@pytest.mark.parametrize("text", ["", "window 20 254\n", "win 20 254 127\n", "window 20 x 127\n", "window 20 254 0\n"])
+def test_garbled_windows_file_fails(tmp_path, text):
+    (tmp_path / "windows.txt").write_text(text)
+    with pytest.raises(waveform.WaveError):
+        bits.read_windows(tmp_path / "windows.txt")
+
+
+def test_missing_windows_file_fails(tmp_path):
+    with pytest.raises(waveform.WaveError, match="cannot read"):
+        bits.read_windows(tmp_path / "none.txt")
 
 
 # Compression
