@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise compression power startup link wake bias_loop
 PYTHON ?= python3
 
-.PHONY: all characterise rtl logic-test unit-test signoff test clean
+.PHONY: all characterise crossings rtl logic-test unit-test signoff test clean
 
 all: characterise
 
@@ -19,6 +19,21 @@ characterise: rtl
 	@echo "Typical corner, schematics with wire loads (signoff sim, log in build/characterise.log)"
 	@grep -E '^row ' build/characterise.log | sed -e 's/^row //' -e 's/; .*//'
 	@grep -o 'bw_schematic_ghz=[0-9.e+-]*' build/characterise.log | sed 's/=/ on the schematic, no extracted blocks yet: /'
+
+# Each block's own bench once at every crossing, outside CI
+CROSSINGS := slow_hot_rlow slow_cold_rlow fast_hot_rlow fast_hot_rhigh
+BLOCK_BENCHES := tb_det_bias tb_ftd_stage tb_gain_stage tb_sf_buffer tb_bias_gen
+
+crossings:
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@for bench in $(BLOCK_BENCHES); do for corner in $(CROSSINGS); do \
+	  signoff sim signoff/crossings.toml $$bench --corner $$corner --samples 0 > /dev/null 2>&1; \
+	  cp build/signoff/crossings.sim.$$bench/spec/$$bench/$$corner/run.log build/crossings/$$bench.$$corner.log || exit 1; \
+	done; done
+	$(PYTHON) scripts/crossings_report.py build/crossings/*.log > doc/crossings.rst
+
+benches/prbs7.spice: scripts/prbs.py
+	$(PYTHON) scripts/prbs.py > $@
 
 rtl: build/rtl/readout_ctrl.vvp
 

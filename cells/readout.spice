@@ -26,4 +26,9 @@ cw_a4n a4n vss 8f
 cw_outp outp vss 20f
 cw_outn outn vss 20f
 
+* Area capacitance that the kit's models leave out. The 1.5 pF MIM's bottom
+* plate is a 27.2 um square of metal 3 at about 12.4 aF/um^2 to substrate,
+* with its fringe.
+cp_det_mim det vss 10f
+
 .ends readout

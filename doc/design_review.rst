@@ -233,3 +233,74 @@ so that the load drop stays at 0.61 V at ss, 85 C, 1.71 V and low resistors.
 *Power-down.* bias_gen pulls every NMOS mirror input (ib_ftd, ib_g1 to ib_g3,
 ib_sf) to vss and the ib_det output to vdd while en is low. The doubler's tail
 gate discharges through its 20 kohm filter resistor into the pulled ib_ftd.
+
+Third review
+------------
+
+The changed plan above was given, with the requirements and nothing else, to
+a reviewer who had no part in it. The reviewer worked it by hand and with small
+stand-in runs of the kit's devices (half a doubler with an ideal sink, a lone
+Vgs/R loop and its copy), at the worst corner and crossing of each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - T1
+     - About 1 pF on vcas does not reach 40 dB of supply rejection. The
+       cascodes' Cgs and Cgd divide against it, so vcas still ripples 4.6%
+       at 100 MHz, and their drain-to-source feedthrough with a quiet gate
+       (0.107 at ss, 85 C and 0.145 at ff, 85 C) leaves about 39.6 dB at
+       ff, 85 C, 1.71 V, low resistors and 10 MHz. Longer cascodes put
+       more capacitance on vcas and did worse (36 to 38 dB at W 400,
+       L 0.5).
+     - high
+     - At least 10 pF on vcas, ten times the cascodes' gate capacitance,
+       with the RC corner low enough for 10 MHz while start-up still
+       settles within 2 us. Lengthen only within the headroom of T2.
+     - Supply-rejection row (psrr bench) at every corner and crossing,
+       startup row.
+   * - T2
+     - The cascodes' margin is their body-affected threshold (0.61 to
+       0.68 V) less the load drop. At ss, 85 C, 1.71 V, low resistors it is
+       97 mV at W 120, L 0.15, 44 to 49 mV at L 0.5 and 15 mV at W 400,
+       L 0.5. The largest drop is at ss, 0 C, 1.71 V, low resistors, 3%
+       above the sizing case.
+     - medium
+     - At least 50 mV of Vds - Vdsat on every cascode at both ss,
+       low-resistor crossings, and the cascode length chosen within it.
+     - Cascode margins printed by the ac bench's operating point at the
+       crossings.
+   * - T3
+     - Power-down left the new reference live. With ib_det pulled to vdd
+       but the L 2 diode and p2/p2f biased, the sink alone draws the
+       detector current from vdd, and p2/p2f recover only through the
+       PMOS diode's subthreshold current (0.73 uA left after 1 us in the
+       stand-in).
+     - medium
+     - With en low, pull p2 and p2f to vdd and the L 2 diode's gate to
+       vss, and cut the feed into the sense device.
+     - Power-down row at tt, with the figure at every corner.
+   * - T4
+     - 1/16 of the loop's 50.1 uA is 3.13 uA (Id/Isat 0.50), not the
+       3.4 uA (0.55) stated. Both lie inside the window, 0.38 to 0.64 or
+       0.42 to 0.69 over the corners and crossings.
+     - low
+     - One ratio and one nominal, stated once.
+     - Detector-ratio rows at every corner, crossing and mismatch sample.
+
+Checked and found sound: the loop current's spread (0.78 to 1.25 times
+nominal, the sense device's Vgs 0.668 to 0.755 V), the copy's accuracy (it
+shares p2f and vdd with the loop's own output device), the ib_det pin's
+headroom at the lower current, the power-down time constants of the doubler's
+tail gate (50 to 62 ns) and of the det_bias gate filter (200 ns), vcas at DC
+and its start-up, the window's margin in mismatch (at least 19% at the top),
+and the lowest gate bias for the current-driven mode (0.385 to 0.389 V at the
+highest current). The reviewer also read the doubler's load drop as 0.30 V,
+taking one device's current per load. Each load carries two devices, one whole
+tail, so 0.61 V across about 120 ohm stands.

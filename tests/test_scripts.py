@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import bits  # noqa: E402
+import crossings_report  # noqa: E402
 import compress  # noqa: E402
 import prbs  # noqa: E402
 import settle  # noqa: E402
@@ -362,3 +363,27 @@ def test_noise_without_gain_fails(tmp_path):
 def test_noise_missing_file_fails(tmp_path):
     done = run("noise_top.py", tmp_path / "none.txt")
     assert done.returncode != 0
+
+
+# Crossings report
+
+
+def test_crossings_report_known_table(tmp_path):
+    (tmp_path / "tb_a.fast.log").write_text("noise line\nzeta = 2.5\nalpha = -1e-3\nalpha = 4\n")
+    (tmp_path / "tb_a.slow.log").write_text("alpha = 3\n")
+    table = crossings_report.collect(sorted(tmp_path.glob("*.log")))
+    assert table == {"tb_a": {"fast": {"zeta": 2.5, "alpha": 4.0}, "slow": {"alpha": 3.0}}}
+    text = crossings_report.render(table, "make crossings")
+    assert "   * - alpha\n     - 4\n     - 3\n   * - zeta\n     - 2.5\n     - none\n" in text
+
+
+@pytest.mark.parametrize("name, text", [("tb_a.fast.log", "ngspice error only\n"), ("tb_a.log", "alpha = 1\n")])
+def test_crossings_report_refuses_a_log_without_figures_or_a_corner(tmp_path, name, text):
+    (tmp_path / name).write_text(text)
+    with pytest.raises(crossings_report.ReportError):
+        crossings_report.collect([tmp_path / name])
+
+
+def test_crossings_report_missing_log_fails(tmp_path):
+    with pytest.raises(crossings_report.ReportError, match="cannot read"):
+        crossings_report.collect([tmp_path / "tb_a.fast.log"])
