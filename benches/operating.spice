@@ -4,7 +4,7 @@
 .param isupply_min=10.6m
 
 * Detector current at tt, for benches that set the incident amplitude ahead of time
-.param idet_nom=3.4u
+.param idet_nom=3.07u
 
 * The same, for the decks' control sections
 .csparam isupply_min={isupply_min}

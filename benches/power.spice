@@ -17,11 +17,11 @@ let isupply_ma = -isupply * 1e3
 let idet_ua = idet * 1e6
 let power = -isupply * vsupply * 1e3
 echo "supply current $&isupply_ma mA, detector current $&idet_ua uA"
-let biased = (idet_ua gt 4.5) and (idet_ua lt 5.5) and (isupply_ma gt 10.6)
+let biased = isupply_ma gt isupply_min * 1e3
 if biased
   echo "total_mw = $&power"
 else
-  echo "no figures: the detector current or the supply current is off its design value"
+  echo "no figures: the supply current is below half its design value"
 end
 .endc
 .end

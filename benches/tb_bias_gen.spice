@@ -26,7 +26,7 @@ XLSF lsf lsf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.
 
 * det_bias PMOS diode
 vmdet ldet ib_det 0
-XLDET ldet ldet vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XLDET ldet ldet vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=8 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * vb filter of the doubler, 20 kohm into 10 pF of NMOS
 XLRB vb vbq 0 sky130_fd_pr__res_high_po w=1 l=61
@@ -43,6 +43,8 @@ XLCN 0 cn 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 p
 .csparam ihalf={idd_design/2}
 .csparam vdd_low={0.95*vdd}
 .csparam vdd_high={1.05*vdd}
+* Gear, because trapezoidal ringing on the supply is several microamps and hides the off current
+.options method=gear
 .tran 2n {ten+12u} 0 10n
 
 .control
@@ -90,10 +92,12 @@ let off = (time ge ten + 1.7u) * (time le ten + 1.95u)
 if final[0] > ihalf
   let idd_off_ua = mean(idd * off) / mean(off) * 1e6
   let ib_ftd_off_na = mean(vmftd#branch * off) / mean(off) * 1e9
+  let ib_det_off_na = mean(vmdet#branch * off) / mean(off) * 1e9
   let vb_off = mean(vb * off) / mean(off)
   let vcm_off = mean(vcm * off) / mean(off)
   echo "idd_off_ua = $&idd_off_ua"
   echo "ib_ftd_off_na = $&ib_ftd_off_na"
+  echo "ib_det_off_na = $&ib_det_off_na"
   echo "vb_off = $&vb_off"
   echo "vcm_off = $&vcm_off"
 end

@@ -6,7 +6,7 @@ vdet src 0 0
 rch src det 300 noisy=0
 
 * bias_gen outputs
-idet ibd 0 5u
+idet ibd 0 3.1u
 iftd vdd ibf 50u
 vcm vcm 0 {vdd-0.3}
 

@@ -1,4 +1,4 @@
-* Constant-gm bias with a Vgs/R branch for the doubler, start-up, power-down and the vb and vcm replicas
+* Constant-gm bias with a Vgs/R branch for the doubler and the detector, start-up, power-down and the vb and vcm replicas
 .subckt bias_gen vdd vss en ib_det ib_ftd ib_g1 ib_g2 ib_g3 ib_sf vb vcm
 
 * enable inverter
@@ -53,7 +53,14 @@ XMO4 so4 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.
 XMO4C ib_g3 pcas so4 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ cascode unit
 XMO5 so5 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 50 uA unit
 XMO5C ib_sf pcas so5 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ cascode unit
-XMD ib_det n1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ one finger of XMN1, 5 uA
+
+* detector current, 1/16 of the Vgs/R current
+* The copy is one whole unit finger and the halving is an NMOS finger count, because a
+* half-width PMOS finger carries about 13% more than half a unit.
+XMDP sdet p2f vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one finger of XMO1, 6.3 uA
+XMDPC ndet pcas sdet vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one cascode finger
+XMDN ndet ndet vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=2 nf=4 ad=0.928 as=1.392 pd=7.56 ps=11.34 $ 1.6 um fingers, L 2 for square law
+XMDS ib_det ndet vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56 $ half of XMDN, low Vdsat under det_bias's diode
 
 * vb replica, doubler gate over its tail level
 XMV1 sv p2f vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ two units, 100 uA, Vgs/R like ib_ftd
@@ -63,7 +70,8 @@ XMV2 vb vb vt vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps
 XRV vt vss sky130_fd_pr__res_generic_po w=2 l=125 $ about 3.1 kohm, 0.3 V at tt
 
 * vcm replica
-XMC1 vtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ about 70 ohm, part of the 2.3 kohm
+* The switch is L 0.25, because at L 0.15 it leaks about 1 uA into the vcm clamp at ff and 85 C.
+XMC1 vtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.25 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ about 80 ohm, part of the 2.3 kohm
 XRC vtop vcm sky130_fd_pr__res_generic_po w=4 l=181.6 $ with XMC1, vcm at vdd - 0.3 V at tt, load poly
 XMC2 vcm n1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=25 ad=6.032 as=6.032 pd=49.14 ps=49.14 $ 125 uA, a tenth of the half tail
 
@@ -83,5 +91,17 @@ XMN5 vb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XMN6 vcm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, XMC1 is off
 XMP5 p2 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, only holds a gate node
 XMN7 sense enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, holds the Vgs/R loop off
+XMP6 p2f en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, does not wait for the filter
+XMN8 ndet enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, only holds a gate node
+XMP7 ib_det en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, holds det_bias's diode off
+
+* block mirror inputs
+* Without these the diodes in the blocks decay on subthreshold current, which their
+* wide mirrors multiply into microamps. ib_ftd also drains the doubler's tail-gate filter.
+XMN9 ib_ftd enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+XMN10 ib_g1 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+XMN11 ib_g2 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+XMN12 ib_g3 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+XMN13 ib_sf enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 
 .ends bias_gen

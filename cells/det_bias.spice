@@ -10,7 +10,7 @@ XRF ibias bias vss sky130_fd_pr__res_high_po w=0.35 l=101.7
 * 2 pF, inverted by the 1.3 V gate drive
 XCF vdd bias vdd vdd sky130_fd_pr__pfet_01v8 L=10 W=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
-* 5 uA source, gm/Id near 6, 96 um^2 so that mismatch keeps the current within 10%
+* 3.1 uA source, gm/Id near 8, 96 um^2 for matching
 XMS mid bias vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * steering cascodes
@@ -22,11 +22,13 @@ XMC det on mid mid sky130_fd_pr__pfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58
 XMX vss off mid mid sky130_fd_pr__pfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * enable buffer
-* minimum inverters, PMOS twice as wide for even edges; on is low when en is high
+* on is low when en is high
+* The PMOS are L 0.25, because at L 0.15 the one that is off while disabled leaks about
+* 50 nA at ff and 85 C. They are 1.5 times wider to keep the edges even.
 XMI1N on en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMI1P on en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMI1P on en vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMI2N off on vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMI2P off on vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMI2P off on vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * coupling and gate bias
 * 1.5 pF, bottom plate on det
