@@ -22,9 +22,9 @@ echo "detector current $&idet_ua uA, supply current $&isupply_ma mA"
 foreach model xftd.xm1.msky130_fd_pr__nfet_01v8 xftd.xm2.msky130_fd_pr__nfet_01v8
 + xftd.xm3.msky130_fd_pr__nfet_01v8 xftd.xm4.msky130_fd_pr__nfet_01v8
 + xftd.xmcn.msky130_fd_pr__nfet_01v8_lvt xftd.xmcp.msky130_fd_pr__nfet_01v8_lvt
-+ xg1.xm1.msky130_fd_pr__nfet_01v8 xg1.xm2.msky130_fd_pr__nfet_01v8 xg2.xm1.msky130_fd_pr__nfet_01v8
-+ xg2.xm2.msky130_fd_pr__nfet_01v8 xg3.xm1.msky130_fd_pr__nfet_01v8 xg3.xm2.msky130_fd_pr__nfet_01v8
-+ xsf.xm1.msky130_fd_pr__nfet_01v8 xsf.xm2.msky130_fd_pr__nfet_01v8
++ xg1.xm1.msky130_fd_pr__nfet_01v8_lvt xg1.xm2.msky130_fd_pr__nfet_01v8_lvt xg2.xm1.msky130_fd_pr__nfet_01v8_lvt
++ xg2.xm2.msky130_fd_pr__nfet_01v8_lvt xg3.xm1.msky130_fd_pr__nfet_01v8_lvt xg3.xm2.msky130_fd_pr__nfet_01v8_lvt
++ xsf.xm1.msky130_fd_pr__nfet_01v8_lvt xsf.xm2.msky130_fd_pr__nfet_01v8_lvt
   set probe = @m.xdut.{$model}[gm]
   let op_gm = $probe * 1e3
   set probe = @m.xdut.{$model}[gds]
@@ -51,6 +51,17 @@ foreach device xdet.xms xdet.xmc
   let op_id = $probe * 1e6
   echo "op $device: id $&op_id uA, gm $&op_gm uS, vds $&op_vds V, vov $&op_vov V"
 end
+
+* Headroom of the gain-stage tails and buffer sinks
+foreach device xg1.xm4 xg2.xm4 xg3.xm4 xsf.xm4 xsf.xm5
+  set model = m.xdut.{$device}.msky130_fd_pr__nfet_01v8
+  set probe = @{$model}[vds]
+  let op_vds = $probe
+  set probe = @{$model}[vdsat]
+  let op_margin = (op_vds - $probe) * 1e3
+  echo "op $device: vds $&op_vds V, $&op_margin mV above vdsat"
+end
+
 let biased = (idet_ua gt 4.5) and (idet_ua lt 5.5) and (isupply_ma gt 10.6)
 set biased = "$&biased"
 

@@ -27,7 +27,7 @@ cln outn 0 200f
 save v(inp) v(inn) v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(outp) v(outn) v(x1.tail) v(x2.tail) v(x3.tail) v(ib1) v(ib4) i(vdd)
 op
 
-* The design draws 10.7 mA, so a chain below half of it is taken as unbiased and prints no figure.
+* The design draws 10.6 mA, so a chain below half of it is taken as unbiased and prints no figure.
 let idd = -i(vdd)
 if idd < 5.35e-3
   echo "unbiased chain, supply current $&idd A"
@@ -55,14 +55,22 @@ else
   echo "stage_ibias_v = $&stage_ibias_v"
   echo "buffer_ibias_v = $&buffer_ibias_v"
 
+  * Tail and sink headroom above vdsat
+  foreach stage 1 2 3
+    let tail_margin_mv = (@m.x{$stage}.xm4.msky130_fd_pr__nfet_01v8[vds]-@m.x{$stage}.xm4.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+    echo "tail{$stage}_margin_mv = $&tail_margin_mv"
+  end
+  let sink_margin_mv = (@m.x4.xm4.msky130_fd_pr__nfet_01v8[vds]-@m.x4.xm4.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+  echo "sink_margin_mv = $&sink_margin_mv"
+
   * Pair operating points
   foreach stage 1 2 3
     foreach device 1 2
-      let gm_ms = @m.x{$stage}.xm{$device}.msky130_fd_pr__nfet_01v8[gm]*1e3
-      let gds_ms = @m.x{$stage}.xm{$device}.msky130_fd_pr__nfet_01v8[gds]*1e3
-      let vds = @m.x{$stage}.xm{$device}.msky130_fd_pr__nfet_01v8[vds]
-      let vov = @m.x{$stage}.xm{$device}.msky130_fd_pr__nfet_01v8[vgs]-@m.x{$stage}.xm{$device}.msky130_fd_pr__nfet_01v8[vth]
-      let vstar = 2*@m.x{$stage}.xm{$device}.msky130_fd_pr__nfet_01v8[id]/@m.x{$stage}.xm{$device}.msky130_fd_pr__nfet_01v8[gm]
+      let gm_ms = @m.x{$stage}.xm{$device}.msky130_fd_pr__nfet_01v8_lvt[gm]*1e3
+      let gds_ms = @m.x{$stage}.xm{$device}.msky130_fd_pr__nfet_01v8_lvt[gds]*1e3
+      let vds = @m.x{$stage}.xm{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]
+      let vov = @m.x{$stage}.xm{$device}.msky130_fd_pr__nfet_01v8_lvt[vgs]-@m.x{$stage}.xm{$device}.msky130_fd_pr__nfet_01v8_lvt[vth]
+      let vstar = 2*@m.x{$stage}.xm{$device}.msky130_fd_pr__nfet_01v8_lvt[id]/@m.x{$stage}.xm{$device}.msky130_fd_pr__nfet_01v8_lvt[gm]
       echo "x{$stage}_m{$device}_gm_ms = $&gm_ms"
       echo "x{$stage}_m{$device}_gds_ms = $&gds_ms"
       echo "x{$stage}_m{$device}_vds = $&vds"

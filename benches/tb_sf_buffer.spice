@@ -24,7 +24,7 @@ cln outn 0 200f
 save v(inp) v(inn) v(o3p) v(o3n) v(outp) v(outn) v(ib2) i(vdd)
 op
 
-* The two blocks draw 5.65 mA, so half of it or less is taken as unbiased and prints no figure.
+* The two blocks draw 5.56 mA, so half of it or less is taken as unbiased and prints no figure.
 let idd = -i(vdd)
 if idd < 2.8e-3
   echo "unbiased buffer, supply current $&idd A"
@@ -41,10 +41,12 @@ else
   echo "sinkn_v = $&sinkn_v"
   let ibias_v = v(ib2)
   echo "ibias_v = $&ibias_v"
+  let sink_margin_mv = (@m.x2.xm4.msky130_fd_pr__nfet_01v8[vds]-@m.x2.xm4.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+  echo "sink_margin_mv = $&sink_margin_mv"
   foreach device 1 2
-    let gm_ms = @m.x2.xm{$device}.msky130_fd_pr__nfet_01v8[gm]*1e3
-    let gmb_ms = @m.x2.xm{$device}.msky130_fd_pr__nfet_01v8[gmbs]*1e3
-    let vgs = @m.x2.xm{$device}.msky130_fd_pr__nfet_01v8[vgs]
+    let gm_ms = @m.x2.xm{$device}.msky130_fd_pr__nfet_01v8_lvt[gm]*1e3
+    let gmb_ms = @m.x2.xm{$device}.msky130_fd_pr__nfet_01v8_lvt[gmbs]*1e3
+    let vgs = @m.x2.xm{$device}.msky130_fd_pr__nfet_01v8_lvt[vgs]
     echo "m{$device}_gm_ms = $&gm_ms"
     echo "m{$device}_gmb_ms = $&gmb_ms"
     echo "m{$device}_vgs = $&vgs"

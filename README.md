@@ -81,7 +81,7 @@ benches are tb_det_bias, tb_ftd_stage, tb_gain_stage, tb_sf_buffer and tb_bias_g
 | en | input | 1.8 V CMOS, powers the bias and every stage |
 | en_idet | input | 1.8 V CMOS, 5 uA into the detector drain (current-driven mode) when high |
 | det | analog | detector drain |
-| outp, outn | output | differential output, 200 fF load each, common mode about 0.63 V |
+| outp, outn | output | differential output, 200 fF load each, common mode about 0.77 V |
 
 readout_ctrl (rtl/readout_ctrl.sv) drives en and en_idet from clk (50 MHz), rst_n, cfg_enable and cfg_mode,
 and raises ready 256 clocks (5.12 us) after en, or 16 clocks after any change of en_idet.
