@@ -175,3 +175,45 @@ first compensation left about 10 degrees of phase margin, with the p2 pole near
 shows under 1% of overshoot at every corner. A 1.7 pF capacitor there slowed the
 whole circuit's start-up to 1.1 us, because the sense node slews on 2.7 uA, so
 it was halved.
+
+Detector current copied below its ratio
+---------------------------------------
+
+The detector current now comes from the Vgs/R loop at a sixteenth of its
+50 uA. A 5 um PMOS finger against the 10 um unit fingers carried 1.11 to 1.15
+times half a unit over the corners, two unit fingers in series 0.96 to 0.99,
+and a 10/2 finger 0.78 to 0.84. The copy is now one whole unit finger, and the
+halving is a 4:2 NMOS finger count at L 2 um. The sink sits at 0.52 V against
+its diode's 0.68 V and det_bias's own mirror loses 0.75%, so the current is
+3.07 uA at tt (Id/Isat 0.491) rather than 3.13 uA. The benches take the
+measured value.
+
+Power-down current over 1 uA at ff, 85 C and 1.71 V
+---------------------------------------------------
+
+With every mirror input pulled to its rail the crossings still read 1.06 and
+1.07 uA (powerdown bench). The vcm switch in bias_gen, a 40/0.15 PMOS that is
+off with the whole supply across it, leaked 0.94 uA into the vcm clamp, and
+det_bias's inverter PMOS (1.68/0.15) another 48 nA. Both are now L 0.25 um,
+which cuts their leakage by about four orders of magnitude. The reading is
+0.068 uA there and 0.059 uA at tt, still a settling tail rather than leakage.
+
+Gain lost with a plain low-threshold swap in the gain stage
+-----------------------------------------------------------
+
+With the 44 um pair changed to nfet_01v8_lvt at L 0.18 um the chain fell from
+28.26 to 27.69 dB at ff, 85 C, 1.71 V and low resistors (ac bench). The lvt
+device's output conductance is higher (gm times ro about 23 instead of 34 at
+tt), and the low RL of that corner leaves nothing to spare. At L 0.15 um it was
+27.36 dB, and L 0.25 um cost about 4 dB at every corner. A 48 um pair at
+L 0.16 um gives 29.0 dB there, with more bandwidth than before.
+
+Gain-stage tails short of headroom at ss, 85 C, 1.71 V and low resistors
+------------------------------------------------------------------------
+
+The lower Vgs of the lvt pair lifted the tails from 75 to 95 mV above Vdsat to
+170 to 200 mV at this crossing, but their gds was still 0.7 mS against 0.26 mS
+at tt. We halved the tail mirror's current density (8 um units, W 400 um, the
+same 50:1 ratio), which gives 263 to 272 mV. The buffer's followers became
+lvt devices too, which lifts the output level from 0.62 to 0.77 V at tt and
+leaves the sinks 326 mV above Vdsat at the crossing.
