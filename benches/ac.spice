@@ -16,9 +16,9 @@ let isupply_ma = -i(vdd) * 1e3
 echo "detector current $&idet_ua uA, supply current $&isupply_ma mA"
 
 * Operating point of every signal device
-foreach model xftd.xm1.msky130_fd_pr__nfet_01v8 xftd.xm2.msky130_fd_pr__nfet_01v8
-+ xftd.xm3.msky130_fd_pr__nfet_01v8 xftd.xm4.msky130_fd_pr__nfet_01v8
-+ xftd.xmcn.msky130_fd_pr__nfet_01v8_lvt xftd.xmcp.msky130_fd_pr__nfet_01v8_lvt
+foreach model xftd.xm1.msky130_fd_pr__nfet_01v8_lvt xftd.xm2.msky130_fd_pr__nfet_01v8_lvt
++ xftd.xm3.msky130_fd_pr__nfet_01v8_lvt xftd.xm4.msky130_fd_pr__nfet_01v8_lvt
++ xftd.xmcn.msky130_fd_pr__nfet_01v8 xftd.xmcp.msky130_fd_pr__nfet_01v8
 + xg1.xm1.msky130_fd_pr__nfet_01v8 xg1.xm2.msky130_fd_pr__nfet_01v8 xg2.xm1.msky130_fd_pr__nfet_01v8
 + xg2.xm2.msky130_fd_pr__nfet_01v8 xg3.xm1.msky130_fd_pr__nfet_01v8 xg3.xm2.msky130_fd_pr__nfet_01v8
 + xsf.xm1.msky130_fd_pr__nfet_01v8 xsf.xm2.msky130_fd_pr__nfet_01v8
@@ -31,9 +31,11 @@ foreach model xftd.xm1.msky130_fd_pr__nfet_01v8 xftd.xm2.msky130_fd_pr__nfet_01v
   set probe = @m.xdut.{$model}[vgs]
   set limit = @m.xdut.{$model}[vth]
   let op_vov = $probe - $limit
+  set probe = @m.xdut.{$model}[vdsat]
+  let op_margin = op_vds - $probe
   set probe = @m.xdut.{$model}[id]
   let op_id = $probe * 1e3
-  echo "op $model: id $&op_id mA, gm $&op_gm mS, gds $&op_gds mS, vds $&op_vds V, vov $&op_vov V"
+  echo "op $model: id $&op_id mA, gm $&op_gm mS, gds $&op_gds mS, vds $&op_vds V, vov $&op_vov V, vds-vdsat $&op_margin V"
 end
 foreach device xdet.xms xdet.xmc
   set model = m.xdut.{$device}.msky130_fd_pr__pfet_01v8

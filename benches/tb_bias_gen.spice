@@ -28,9 +28,9 @@ XLSF lsf lsf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.
 vmdet ldet ib_det 0
 XLDET ldet ldet vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* vb filter of the doubler, 20 kohm into 10 pF of NMOS
-XLRB vb vbq 0 sky130_fd_pr__res_high_po w=1 l=61
-XLCB 0 vbq 0 0 sky130_fd_pr__nfet_01v8 w=20 l=5 m=12 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* vb filter of the doubler, 7.4 kohm into 33 pF of NMOS
+XLRB vb vbq 0 sky130_fd_pr__res_high_po w=1 l=22.6
+XLCB 0 vbq 0 0 sky130_fd_pr__nfet_01v8 w=20 l=5 m=40 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * vcm coupling resistors, ending on gain-stage gates
 XLRP vcm cp 0 sky130_fd_pr__res_high_po w=1 l=155

@@ -12,7 +12,7 @@ vcm vcm 0 {vdd-0.3}
 
 * vb replica of the doubler gate level, as bias_gen builds it
 ivb vdd vb 100u
-XMR vb vb vrs 0 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMR vb vb vrs 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 vrs vrs 0 0.3
 
 * enable, low at the operating point, 100 ps edges

@@ -58,8 +58,8 @@ XMD ib_det n1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.7
 * vb replica, doubler gate over its tail level
 XMV1 sv p2f vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ two units, 100 uA, Vgs/R like ib_ftd
 XMV1C vb pcas sv vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ two cascode units
-XMV2 vb vb vt vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20 uA/um, one doubler finger
-* The replica carries the doubler's Vgs/R current, so the tails sit at 0.34 to 0.37 V at every corner, low resistors included
+XMV2 vb vb vt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two doubler fingers at its 12.5 uA/um
+* The replica carries the doubler's Vgs/R current, so the tails sit at 0.28 to 0.32 V at every corner, low resistors included
 XRV vt vss sky130_fd_pr__res_generic_po w=2 l=125 $ about 3.1 kohm, 0.3 V at tt
 
 * vcm replica

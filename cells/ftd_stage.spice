@@ -1,34 +1,43 @@
 * Single-ended Battjes ft doubler with AC-coupled outputs
 .subckt ftd_stage vdd vss ibias in vb vbq vcm outp outn
 
-* doubler core, four equal devices, about 2.3 mA each
-* 200 um in 40 fingers of 5 um, about 12 uA/um. The kit's flicker noise still
-* dominates at 100 MHz, so gate area is bought up to what the input pole allows.
-XM1 cn in sa vss sky130_fd_pr__nfet_01v8 L=0.15 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
-XM2 cp g23 sa vss sky130_fd_pr__nfet_01v8 L=0.15 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
-XM3 cn g23 sb vss sky130_fd_pr__nfet_01v8 L=0.15 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
-XM4 cp vbq sb vss sky130_fd_pr__nfet_01v8 L=0.15 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+* doubler core, four equal low-threshold devices, about 2.7 mA each
+* 216 um in 54 fingers of 4 um, about 12.5 uA/um, which the vb replica in bias_gen copies.
+* The kit's lvt flicker fit is some 2000 times lower than nfet_01v8's at 100 MHz, so the
+* devices' noise is thermal, and W is set by the input pole rather than by gate area.
+XM1 cn in sa vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=216 nf=54 ad=31.32 as=32.48 pd=231.66 ps=240.24
+XM2 cp g23 sa vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=216 nf=54 ad=31.32 as=32.48 pd=231.66 ps=240.24
+XM3 cn g23 sb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=216 nf=54 ad=31.32 as=32.48 pd=231.66 ps=240.24
+XM4 cp vbq sb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=216 nf=54 ad=31.32 as=32.48 pd=231.66 ps=240.24
 
 * cascodes
-* Without them the Miller multiple of M1's gate-drain overlap is over half the input capacitance.
-* They also lift the doubler's ro off the load, so RL drops to about 120 ohm. Their gates sit on
-* vdd, and a gate divider below vdd leaves M1 to M4 in triode at ss and 85 C.
-* Low-threshold devices, because at ss, 85 C and low resistors the constant-gm currents rise
-* 1.46 times and a regular cascode's Vgs, body effect included, left M1 to M4 0.18 V.
-XMCN dn vdd cn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=120 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
-XMCP dp vdd cp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=120 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+* Regular threshold at L 0.2: M1 to M4 now have the low threshold, so the cascodes' higher
+* Vgs leaves both them and M1 to M4 about 0.2 V above Vdsat at ss, 85 C and low resistors.
+* Their gds at the hot crossings is 40 to 60% below that of the former lvt cascodes, and so
+* is the supply ripple that the loads push through to the sources and on to the input gate
+* through M1's Cgd.
+XMCN dn vcas cn vss sky130_fd_pr__nfet_01v8 L=0.2 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+XMCP dp vcas cp vss sky130_fd_pr__nfet_01v8 L=0.2 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
 
-* loads, about 120 ohm, 160 um^2 each for matching
-XRLN vdd dn sky130_fd_pr__res_generic_po w=8 l=20
-XRLP vdd dp sky130_fd_pr__res_generic_po w=8 l=20
+* cascode gate filter
+* vcas draws no DC current, so it sits at vdd and keeps the headroom of gates tied to vdd.
+* About 46 kohm into 11.4 pF, a corner near 0.3 MHz and 0.54 us of settling. The capacitor
+* is about 20 times the cascodes' own gate capacitance, so their Cgd to the rippling loads
+* moves vcas by about 1% at 100 MHz.
+XRC vdd vcas vss sky130_fd_pr__res_high_po w=0.35 l=45
+XCC vss vcas vss vss sky130_fd_pr__nfet_01v8 L=1 W=1400 nf=70 ad=203 as=208.8 pd=1420.3 ps=1460.88
+
+* loads, about 102 ohm, 134 um^2 each for matching
+* Each load carries a whole tail. RL scales with the tail current, so the load drop at ss,
+* 85 C, 1.71 V and low resistors stays near 0.6 V, where the cascodes need it.
+XRLN vdd dn sky130_fd_pr__res_generic_po w=8 l=16.8
+XRLP vdd dp sky130_fd_pr__res_generic_po w=8 l=16.8
 
 * tails from the 50 uA diode
-* 100 fingers against one, same finger width. At 0.3 V of drain they carry about 4.6 mA, which
-* gives about 31 mS per device. Leave them short of 5 mA: at ss, 85 C and low resistors the
-* cascodes keep only about 60 mV above their Vov.
+* 120 fingers against one, same finger width, about 5.4 mA at the tails' 0.3 V
 XMB ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMTA sa tgate vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=500 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58
-XMTB sb tgate vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=500 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58
+XMTA sa tgate vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=600 nf=120 ad=87 as=88.45 pd=634.8 ps=645.38
+XMTB sb tgate vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=600 nf=120 ad=87 as=88.45 pd=634.8 ps=645.38
 
 * tail gate filter
 * The diode's noise reaches the output through the unequal gate impedances of the two pairs,
@@ -36,16 +45,17 @@ XMTB sb tgate vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=500 nf=100 ad=72.5 as=73.
 * 20 kohm
 XRT ibias tgate vss sky130_fd_pr__res_high_po w=0.35 l=19.56
 * about 2.5 pF of gate area
-XCT vss tgate vss vss sky130_fd_pr__nfet_01v8 L=1 W=300 nf=15 ad=46.4 as=46.4 pd=324.64 ps=324.64
+XCT vss tgate vss vss sky130_fd_pr__nfet_01v8 L=1 W=300 nf=16 ad=43.5 as=48.94 pd=304.64 ps=342.72
 
 * g23 bias, about 50 kohm
 XRG23 vbq g23 vss sky130_fd_pr__res_high_po w=0.35 l=50.37
 
 * vb filter
-* 20 kohm
-XRB vb vbq vss sky130_fd_pr__res_high_po w=0.35 l=19.56
-* about 12 pF of gate area; L 1 um keeps the channel resistance, and its noise, low at 100 MHz
-XCB vss vbq vss vss sky130_fd_pr__nfet_01v8 L=1 W=1400 nf=70 ad=203 as=208.8 pd=1420.3 ps=1460.88
+* About 7.4 kohm into 33 pF keeps vbq's settling at the former 0.24 us, and the larger
+* capacitor takes vbq's own impedance at 100 MHz below 50 ohm.
+XRB vb vbq vss sky130_fd_pr__res_high_po w=0.35 l=6.5
+* L 1 um keeps the channel resistance, and its noise, low at 100 MHz
+XCB vss vbq vss vss sky130_fd_pr__nfet_01v8 L=1 W=4200 nf=210 ad=609 as=611.9 pd=4260.9 ps=4271.48
 
 * output coupling to the gain chain
 * 1 pF each, bottom plate on the doubler side

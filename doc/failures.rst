@@ -60,6 +60,56 @@ the 43 mW allows. The bias change for the low-resistor crossing (below) left
 The levers left are outside the doubler: a larger gate-bias resistor, a quieter
 first gain stage, or a lower bandwidth target.
 
+Doubler noise with low-threshold devices
+----------------------------------------
+
+M1 to M4 are now nfet_01v8_lvt. The kit's lvt flicker fit is about 2000 times
+lower than nfet_01v8's at 100 MHz, so the doubler's flicker term fell from
+5.0 to under 0.01 nV^2/Hz (tb_ftd_stage), and the stage's own noise from 3.54 to
+2.60 nV/rtHz. This rests on the kit's flicker model, extrapolated four to five
+decades. What is left is channel thermal noise, about 1.7 times 4kT/gm at
+L 0.15 um.
+
+Gate area no longer buys noise, so W only trades the doubler's noise against
+the input pole. From 200 to 280 um the chain's noise at the worst crossing
+moved by about 3% while the bandwidth at tt fell from 1.90 to 1.66 GHz. We chose
+216 um in 4 um fingers, which keeps the former bandwidth and input capacitance
+(1.87 GHz at tt, 1.67 at slow_hot, 168 fF).
+
+More tail current did not help either. With the load drop held at ss, 85 C,
+1.71 V and low resistors, the doubler's gain is gm/Id times half the drop, so
+what the devices gain the following stages lose. Tails of 100, 112, 126 and 140
+fingers, each with RL scaled, gave 3.67, 3.66, 3.66 and 3.68 nV/rtHz at that
+crossing. We kept 120 fingers (20% more current, 39.3 mW in all at tt).
+
+The chain now gives 2.92 nV/rtHz at tt and 3.35 at slow_hot, but 3.63 at ss,
+85 C, 1.71 V, low resistors and 3.62 at ff at the same conditions, over the
+limit. There the 10 kohm alone is 3.8 nV^2/Hz, M1 to M4 5.5, and the first gain
+stage 2.0, about half of it that pair's flicker noise. A trial with low-threshold
+gain-stage pairs, not in this tree, gave 3.43 at both crossings. A larger drop
+(0.75 V, which the regular cascodes below would allow) gave 3.53 and cost 4% of
+bandwidth, so the drop stays at 0.60 V.
+
+Supply rejection of the doubler
+-------------------------------
+
+With the cascode gates on vdd, 1 V of supply ripple at 100 MHz reached the
+output as if 50 mV were at the detector (24 to 27.6 dB). The gates now sit on
+vcas, 46 kohm from vdd into 11.4 pF (0.29 MHz), and the cascodes are regular
+nfet_01v8 at L 0.2 um. The lvt cascodes passed 10 to 15% of the load ripple to
+their sources through their gds, and from there M1's Cgd carried it to the input
+gate. The regular ones pass 5 to 7%, and because the lvt core needs less gate
+voltage they still keep 0.22 V above Vdsat at ss, 85 C, 1.71 V, low resistors,
+with M1 to M4 at 0.20 V.
+
+The psrr bench gives 50 to 53 dB at 10 MHz but 37.2 to 39.8 dB at 100 MHz
+over the four corners and four crossings. Driving each block's supply alone
+shows why: the doubler's own branch gives 48 to 53 dB at both frequencies, but
+det_bias alone gives 39.1 to 41.5 dB at 100 MHz. The source's drain node (mid)
+follows about half of the supply ripple at 100 MHz, and det carries about 1%,
+which the input network treats as signal. The row stays open until det_bias is
+changed.
+
 Gain stage short of gain at L 0.15 um
 -------------------------------------
 
