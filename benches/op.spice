@@ -15,6 +15,7 @@ op
 let idet_ua = i(v.xdetector.vsense) * 1e6
 let isupply_ma = -i(vdd) * 1e3
 echo "detector current $&idet_ua uA, supply current $&isupply_ma mA"
+let worst = 1
 
 * Signal devices
 foreach model xftd.xm1.msky130_fd_pr__nfet_01v8_lvt xftd.xm2.msky130_fd_pr__nfet_01v8_lvt
@@ -37,6 +38,9 @@ foreach model xftd.xm1.msky130_fd_pr__nfet_01v8_lvt xftd.xm2.msky130_fd_pr__nfet
   set probe = @m.xdut.{$model}[id]
   let op_id = $probe * 1e3
   echo "op $model: id $&op_id mA, gm $&op_gm mS, gds $&op_gds mS, vds $&op_vds V, vov $&op_vov V, vds-vdsat $&op_margin V"
+  if op_margin lt worst
+    let worst = op_margin
+  end
 end
 
 * Detector current source
@@ -62,6 +66,12 @@ foreach device xftd.xmta xftd.xmtb xg1.xm4 xg2.xm4 xg3.xm4 xsf.xm4 xsf.xm5 xbias
   set probe = @{$model}[vdsat]
   let op_margin = (op_vds - $probe) * 1e3
   echo "op $device: vds $&op_vds V, $&op_margin mV above vdsat"
+  if op_margin lt worst * 1e3
+    let worst = op_margin / 1e3
+  end
 end
+
+let least_margin_mv = worst * 1e3
+echo "least_margin_mv = $&least_margin_mv"
 .endc
 .end

@@ -13,6 +13,11 @@ XCF vdd bias vdd vdd sky130_fd_pr__pfet_01v8 L=10 W=24 nf=2 ad=3.48 as=6.96 pd=2
 * 3.1 uA source, gm/Id near 8, 96 um^2 for matching
 XMS mid bias vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
+* about 1 pF from the source's drain to vss
+* Without it mid follows about half the supply ripple at 100 MHz through the source's
+* junction and overlap capacitance, and the cascode passes that to det as signal current.
+XCM vss mid vss vss sky130_fd_pr__nfet_01v8 L=10 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+
 * steering cascodes
 * The current is steered, never stopped, so the source stays saturated and its filtered gate
 * takes no charge when en toggles. Bodies sit on their own source to keep the source's headroom.

@@ -267,3 +267,15 @@ at tt. We halved the tail mirror's current density (8 um units, W 400 um, the
 same 50:1 ratio), which gives 263 to 272 mV. The buffer's followers became
 lvt devices too, which lifts the output level from 0.62 to 0.77 V at tt and
 leaves the sinks 326 mV above Vdsat at the crossing.
+
+Supply rejection held at 100 MHz by the detector current source
+----------------------------------------------------------------
+
+With the doubler's cascode gates filtered, the supply-rejection row still read
+37.2 to 39.8 dB at 100 MHz over the corners (psrr bench). Driving each block's
+supply on its own gave 48 to 52 dB for the doubler, 55 to 63 dB for bias_gen
+and 39 to 41.5 dB for det_bias. The drain of the detector current source (mid)
+followed about half the supply ripple at 100 MHz through the source's junction
+and overlap capacitance, and the steering cascode passed it to det as signal
+current. About 1 pF of NMOS gate capacitance from mid to vss gives 48 to 50 dB,
+and the current still settles in under 5 ns after an en_idet edge.
