@@ -25,7 +25,7 @@ let overshoot = 100 * ((step lt 0) * (after - low) + (step gt 0) * (high - after
 let step_mv = step * 1e3
 let isupply_ma = -isupply * 1e3
 echo "p2 moved $&step_mv mV, supply current $&isupply_ma mA"
-if (isupply_ma gt 10.6) and (abs(step_mv) gt 0.1)
+if (isupply_ma gt isupply_min * 1e3) and (abs(step_mv) gt 0.1)
   echo "overshoot_pct = $&overshoot"
 else
   echo "no figure: the bias is not running or the step did not reach p2"

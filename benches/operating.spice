@@ -1,7 +1,7 @@
 * Design values that the benches' guards use
 
 * Half the design supply current, below which a circuit counts as unbiased
-.param isupply_min=10.6m
+.param isupply_min=11.0m
 
 * Detector current at tt, for benches that set the incident amplitude ahead of time
 .param idet_nom=3.07u
