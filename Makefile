@@ -3,8 +3,11 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise compression power startup link wake bias_loop
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python
+LAYOUTS := $(filter-out layout/devices.py,$(wildcard layout/*.py))
+GDS := $(patsubst layout/%.py,build/gds/%.gds,$(LAYOUTS))
 
-.PHONY: all characterise crossings rtl logic-test unit-test signoff test clean
+.PHONY: all characterise crossings rtl gds logic-test unit-test signoff test clean
 
 all: characterise
 
@@ -37,6 +40,13 @@ benches/prbs7.spice: scripts/prbs.py
 
 rtl: build/rtl/readout_ctrl.vvp
 
+# Drawn blocks, from their klayout.db scripts (PYTHON_EXE must have the klayout module)
+gds: $(GDS)
+
+build/gds/%.gds: layout/%.py layout/devices.py cells/%.spice
+	@mkdir -p build/gds
+	$(PYTHON_EXE) $< $@
+
 build/rtl/readout_ctrl.vvp: rtl/readout_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
@@ -51,13 +61,13 @@ logic-test: build/rtl/readout_ctrl_tb
 unit-test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl gds
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-test: rtl logic-test unit-test signoff
+test: rtl gds logic-test unit-test signoff
 
 clean:
 	rm -rf build

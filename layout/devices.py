@@ -129,6 +129,10 @@ class Row:
         self.extent = None
 
 
+def row_length(l, fingers):
+    return LICON + 0.12 + fingers * (l + 2 * GATE_CONTACT_SPACE + LICON)
+
+
 def nmos_row(d, x, y, w, l, gates, nets, flavour="nfet_01v8", sides=None, strap=0.4):
     """Vertical fingers of width w and length l with shared diffusion, left edge of the
     diffusion at x and its bottom at y.
@@ -146,6 +150,7 @@ def nmos_row(d, x, y, w, l, gates, nets, flavour="nfet_01v8", sides=None, strap=
     edge = LICON / 2 + 0.06
     strip_x = [x + edge + i * pitch for i in range(len(nets))]
     gate_x = [sx + pitch / 2 for sx in strip_x[:-1]]
+    row.strip_x, row.gate_x = strip_x, gate_x
     row.diff = d.box("diff", (x, y, strip_x[-1] + edge, y + w))
     d.box("nsdm", grow(row.diff, 0.125))
     if flavour == "nfet_01v8_lvt":
@@ -275,22 +280,41 @@ def ptap_bar(d, box):
 
 # Poly resistors
 
-def res_generic_po(d, x, y, w, l, rows=2):
-    """Vertical res_generic_po body of width w and length l from (x, y); returns the
-    met1 pads of the bottom and top terminals."""
+def generic_po_head(rows):
+    """Poly beyond each end of a res_generic_po body, contacts included."""
+    return 0.12 + rows * (LICON + LICON_SPACE) - LICON_SPACE + 0.08
+
+
+def res_generic_po(d, x, y, w, l, rows=4, horizontal=False):
+    """res_generic_po of width w and body length l from (x, y), running up the page or,
+    if horizontal, to the right; returns the met1 pads of its two terminals, the one
+    nearer (x, y) first."""
+
+    def to_page(box):
+        u1, v1, u2, v2 = box
+        return (x + v1, y + u1, x + v2, y + u2) if horizontal else (x + u1, y + v1, x + u2, y + v2)
+
+    def to_body(box):
+        x1, y1, x2, y2 = box
+        return (y1 - y, x1 - x, y2 - y, x2 - x) if horizontal else (x1 - x, y1 - y, x2 - x, y2 - y)
+
+    def cuts(layer, box, size, space, across, along):
+        margins = (along, across) if horizontal else (across, along)
+        return to_body(d.cuts(layer, to_page(box), size, space, *margins))
+
     gap = 0.12
-    head = gap + rows * (LICON + LICON_SPACE) - LICON_SPACE + 0.08
-    d.box("poly", (x, y - head, x + w, y + l + head))
-    d.box("poly_res", (x, y, x + w, y + l))
+    head = generic_po_head(rows)
+    d.box("poly", to_page((0, -head, w, l + head)))
+    d.box("poly_res", to_page((0, 0, w, l)))
     pads = []
-    for start, sign in ((y - gap, -1), (y + l + gap, 1)):
+    for start, sign in ((-gap, -1), (l + gap, 1)):
         end = start + sign * (rows * (LICON + LICON_SPACE) - LICON_SPACE)
-        rows_box = (x, min(start, end), x + w, max(start, end))
-        placed = d.cuts("licon", rows_box, LICON, LICON_SPACE, 0.08, 0)
-        d.box("npc", grow(placed, 0.1))
-        li_box = d.box("li", (placed[0] - 0.08, placed[1], placed[2] + 0.08, placed[3]))
-        d.cuts("mcon", li_box, 0.17, 0.19, 0.06, 0)
-        pads.append(d.box("met1", (li_box[0], li_box[1] - 0.03, li_box[2], li_box[3] + 0.03)))
+        placed = cuts("licon", (0, min(start, end), w, max(start, end)), LICON, LICON_SPACE, 0.08, 0)
+        d.box("npc", to_page(grow(placed, 0.1)))
+        li_box = (placed[0] - 0.08, placed[1], placed[2] + 0.08, placed[3])
+        d.box("li", to_page(li_box))
+        cuts("mcon", li_box, 0.17, 0.19, 0.06, 0)
+        pads.append(d.box("met1", to_page((li_box[0], li_box[1] - 0.03, li_box[2], li_box[3] + 0.03))))
     return pads
 
 

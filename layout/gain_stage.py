@@ -2,8 +2,7 @@
 import os
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import devices as dv  # noqa: E402
+import devices as dv
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCHEMATIC = os.path.join(ROOT, "cells", "gain_stage.spice")
@@ -20,10 +19,10 @@ def read_schematic(path):
         words = line.split()
         if not words or not words[0].upper().startswith("X"):
             continue
-        nodes = [w for w in words[1:] if "=" not in w]
+        model = [w for w in words[1:] if "=" not in w][-1]
         sizes = {k.lower(): float(v) for k, v in (w.split("=", 1) for w in words if "=" in w)}
         sizes.setdefault("nf", 1)
-        devices[words[0].upper()] = dict(sizes, nodes=nodes[:-1], model=nodes[-1].replace("sky130_fd_pr__", ""))
+        devices[words[0].upper()] = dict(sizes, model=model.replace("sky130_fd_pr__", ""))
     return devices
 
 
@@ -46,10 +45,10 @@ def bands(y, w, names):
 def draw(schematic=SCHEMATIC):
     devices = read_schematic(schematic)
     m1, m2, m3, m4 = (devices[k] for k in ("XM1", "XM2", "XM3", "XM4"))
-    r1, r2 = devices["XR1"], devices["XR2"]
+    load, other_load = devices["XR1"], devices["XR2"]
     if (m1["model"], m1["w"], m1["l"], m1["nf"]) != (m2["model"], m2["w"], m2["l"], m2["nf"]):
         raise ValueError("the input devices differ")
-    if (r1["w"], r1["l"]) != (r2["w"], r2["l"]):
+    if (load["w"], load["l"]) != (other_load["w"], other_load["l"]):
         raise ValueError("the loads differ")
     if m3["nf"] != 1 or m3["l"] != m4["l"] or abs(m4["w"] / m4["nf"] - m3["w"]) > 1e-9:
         raise ValueError("the tail mirror is drawn as one diode finger against fingers of its width")
@@ -81,9 +80,17 @@ def draw(schematic=SCHEMATIC):
     side_length = max(dv.row_length(mirror_l, n + 2) for n in side_rows)
     side_inner = center + RING + 1.0 + MARGIN
     side_center = side_inner + side_length / 2
-    half = side_inner + side_length + 0.8
+    # Contacts are 152 ohm each and the extraction leaves them out, so each end of a load
+    # segment gets four rows (about 2.7 ohm an end, 4.5% of a load over its four ends).
+    segment = load["l"] / 2
+    load_w = load["w"]
+    rows = 4
+    head = dv.generic_po_head(rows)
+    gap = 0.5
+    quad_half = gap + 2 * head + segment
+    half = max(side_inner + side_length + 0.8, quad_half + 1.0)
 
-    # rows from the top: r1 level with the pair, r2, r3 level with the diode; gates up, dummies down
+    # tail rows from the top: level with the pair, middle, level with the diode; gates up, dummies down
     row_bottom = [None, None, None]
     row_bottom[2] = MARGIN + 0.5
     row_bottom[1] = row_bottom[2] + mirror_w + 1.4
@@ -112,7 +119,7 @@ def draw(schematic=SCHEMATIC):
     inp_strap, inn_strap = pair.heads["inp"], pair.heads["inn"]
     d.box("met1", (inp_strap[0], inn_strap[1], inp_strap[2], inn_strap[3]))
 
-    # diode under the pair, its ibias strap level with r3's
+    # diode under the pair, its ibias strap level with the bottom tail rows' straps
     diode_length = dv.row_length(mirror_l, 3)
     diode = dv.nmos_row(d, -diode_length / 2, row_bottom[2], mirror_w, mirror_l,
                         [None, "ibias", None], ["vss", "vss", "ibias", "ibias"],
@@ -127,9 +134,8 @@ def draw(schematic=SCHEMATIC):
     ibias_y = (pad[1], pad[3])
 
     # tail rows, mirrored left and right
-    side_straps = []
     for sign in (1, -1):
-        tail_ys = []
+        tail_bands = []
         ibias_pads = []
         for k, fingers in enumerate(side_rows):
             nets = ["vss" if i % 2 == 0 else "tail" for i in range(fingers + 1)]
@@ -144,32 +150,28 @@ def draw(schematic=SCHEMATIC):
             row_band = bands(row_bottom[k], mirror_w, ["vss", "tail", "vss2"])
             tail_ids = [i for i, n in enumerate(nets) if n == "tail"]
             vss_ids = [i for i, n in enumerate(nets) if n == "vss"]
-            tail_ys.append((dv.strap(d, row, tail_ids, *row_band["tail"]), tail_ids, row))
+            tail_bands.append((dv.strap(d, row, tail_ids, *row_band["tail"]), tail_ids, row))
             for name in ("vss", "vss2"):
                 band = dv.strap(d, row, vss_ids, *row_band[name])
                 outer = sign * (half + RING / 2)
                 d.box("met2", (min(band[0], outer), band[1], max(band[2], outer), band[3]))
             ibias_pads.append(row.heads["ibias"])
-        side_straps.append((sign, tail_ys, ibias_pads))
 
-        # tail: pair strap straight across to r1, met3 risers down through r2 and r3
-        r1_tail = tail_ys[0][0]
-        ty = ((tail_strap[1] + tail_strap[3]) / 2)
-        height = min(r1_tail[3] - r1_tail[1], tail_strap[3] - tail_strap[1])
-        inner = r1_tail[0] if sign > 0 else r1_tail[2]
+        # tail: the pair's strap straight across to the top row, met3 risers down through the others
+        top_tail = tail_bands[0][0]
+        ty = (tail_strap[1] + tail_strap[3]) / 2
+        height = min(top_tail[3] - top_tail[1], tail_strap[3] - tail_strap[1])
+        inner = top_tail[0] if sign > 0 else top_tail[2]
         edge = tail_strap[2] if sign > 0 else tail_strap[0]
         d.box("met2", (min(inner, edge), ty - height / 2, max(inner, edge), ty + height / 2))
+        middle_ids, middle_row = tail_bands[1][1], tail_bands[1][2]
         for fraction in (0.25, 0.75):
-            row = tail_ys[1][2]
-            ids = tail_ys[1][1]
-            i = ids[int(fraction * (len(ids) - 1) + 0.5)]
-            rx = row.strip_x[i]
-            riser = (rx - 0.2, tail_ys[2][0][1], rx + 0.2, tail_ys[0][0][3])
-            d.box("met3", riser)
-            for band, _, _ in tail_ys:
+            rx = middle_row.strip_x[middle_ids[int(fraction * (len(middle_ids) - 1) + 0.5)]]
+            d.box("met3", (rx - 0.2, tail_bands[2][0][1], rx + 0.2, tail_bands[0][0][3]))
+            for band, _, _ in tail_bands:
                 dv.via(d, (rx - 0.2, band[1], rx + 0.2, band[3]), "met2", "met3")
 
-        # ibias: r3's strap to the diode on met2, a met3 riser up through r2's and r1's straps
+        # ibias: the bottom row's strap to the diode on met2, a met3 riser up through the others
         near = ibias_pads[2][0] if sign > 0 else ibias_pads[2][2]
         rx = near + sign * 0.3
         dv.via(d, (rx - 0.25, ibias_y[0], rx + 0.25, ibias_y[1]), "met1", "met3")
@@ -180,19 +182,14 @@ def draw(schematic=SCHEMATIC):
     dv.via(d, (-0.25, ibias_y[0], 0.25, ibias_y[1]), "met1", "met2")
 
     # loads: two series segments each, cross-coupled in a quad
-    segment = r1["l"] / 2
-    load_w = r1["w"]
-    head = 0.71
-    gap = 0.5
     quad_bottom = band_top + RING + MARGIN + 1.0 + 1.6
     top_row = quad_bottom + load_w + 1.6
     left_x = -(gap + head + segment)
     right_x = gap + head
-    b2 = dv.res_generic_po(d, left_x, quad_bottom, load_w, segment, horizontal=True)
-    a2 = dv.res_generic_po(d, right_x, quad_bottom, load_w, segment, horizontal=True)
-    a1 = dv.res_generic_po(d, left_x, top_row, load_w, segment, horizontal=True)
-    b1 = dv.res_generic_po(d, right_x, top_row, load_w, segment, horizontal=True)
-    quad_half = gap + 2 * head + segment
+    b2 = dv.res_generic_po(d, left_x, quad_bottom, load_w, segment, rows, horizontal=True)
+    a2 = dv.res_generic_po(d, right_x, quad_bottom, load_w, segment, rows, horizontal=True)
+    a1 = dv.res_generic_po(d, left_x, top_row, load_w, segment, rows, horizontal=True)
+    b1 = dv.res_generic_po(d, right_x, top_row, load_w, segment, rows, horizontal=True)
     for y in (quad_bottom - 1.6 - 1.0, top_row + load_w + 1.6):
         d.box("poly", (-quad_half, y, quad_half, y + 1.0))
     quad_top = top_row + load_w + 1.6 + 1.0 + MARGIN
@@ -262,9 +259,10 @@ def draw(schematic=SCHEMATIC):
 
 
 def main():
+    output = sys.argv[1] if len(sys.argv) > 1 else OUTPUT
     d = draw()
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    d.write(OUTPUT)
+    os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
+    d.write(output)
 
 
 if __name__ == "__main__":

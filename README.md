@@ -32,7 +32,8 @@ All figures below are from schematics with estimated wire loads and junction are
 `signoff run signoff/readout.toml` (bench and corner named in each row; the run folders are
 build/signoff/readout/spec/BENCH/CORNER). The corners are tt (1.8 V, 27 C), slow_hot (ss, 1.71 V, 85 C,
 resistors high), slow_cold (ss, 1.71 V, 0 C, resistors high) and fast_cold (ff, 1.89 V, 0 C, resistors low).
-Nothing is extracted yet.
+Nothing in this configuration is extracted yet. The drawn gain stage has its own configuration, described
+under Drawn blocks.
 
 | Row | Limit | tt | Worst other corner | Bench | Status |
 |---|---|---|---|---|---|
@@ -86,11 +87,58 @@ benches are tb_det_bias, tb_ftd_stage, tb_gain_stage, tb_sf_buffer and tb_bias_g
 readout_ctrl (rtl/readout_ctrl.sv) drives en and en_idet from clk (50 MHz), rst_n, cfg_enable and cfg_mode,
 and raises ready 256 clocks (5.12 us) after en, or 16 clocks after any change of en_idet.
 
+## Drawn blocks
+
+The gain stage is drawn with klayout.db by layout/gain_stage.py, which reads its device sizes from
+cells/gain_stage.spice, so a change of flavour, width or finger count in the schematic is drawn without an edit.
+layout/devices.py holds the layer table and the device primitives (NMOS finger rows, poly resistors, the MIM
+capacitor, the NMOS gate capacitor, p-tap rings and via stacks). `make gds` writes build/gds/gain_stage.gds with
+the Python named by PYTHON_EXE (default /opt/eda/bin/python), which must have the klayout module, and `make test`
+builds the layouts before it runs signoff.
+
+![gain_stage layout](doc/gain_stage_layout.png)
+
+The input pair is one row of 16 fingers in drain-sharing pairs ordered ABBA ABBA, with a dummy at each end whose
+gate and diffusion are tied to the tail. Each load is split into two series segments of half its length, and the
+four segments form a cross-coupled quad (A over B on the left, B over A on the right), so both loads share one
+centroid and the two signal paths are mirror images. A met1 and a met2 jumper join the segments where they cross
+between the rows, and a dummy poly strip lies above and below the quad. The 50 tail fingers sit in three rows on
+each side of the pair, the diode alone under it, and every group has its own p-tap ring. The block is 1336 um^2.
+
+| Port | Layer | Where |
+|---|---|---|
+| vdd | met2 | rail along the top edge |
+| vss | met2 | rail along the bottom edge, and the met1 guard rings |
+| ibias | met1 | strap over the diode under the pair |
+| inp, inn | met1 | gate straps above and below the pair |
+| outp, outn | met3 | wires over the ring bar between the pair and the loads |
+
+`signoff run signoff/gain_stage.toml` runs DRC (KLayout and Magic), LVS, extraction and the bench
+gain_stage_alone, in which the stage is biased through a PMOS mirror from a resistor reference, driven at
+vdd - 0.3 V through 200 ohm a side, and loaded by a second gain stage (itself loaded by a third). Its row holds the
+extracted bandwidth to at least 4 GHz at every corner. The gain is printed but not judged there.
+
+| Corner | Stage current | Gain, schematic | Gain, extracted | Bandwidth, schematic | Bandwidth, extracted |
+|---|---|---|---|---|---|
+| tt | 2.41 mA | 2.552 | 2.552 | 6.46 GHz | 5.32 GHz |
+| slow_hot | 2.03 mA | 2.522 | 2.510 | 5.44 GHz | 4.47 GHz |
+| slow_cold | 1.77 mA | 2.511 | 2.494 | 5.86 GHz | 4.82 GHz |
+| fast_cold | 3.02 mA | 2.619 | 2.630 | 7.41 GHz | 6.12 GHz |
+
+Extraction adds 139 fF of wiring capacitance, 16.1 fF on outp and 15.8 fF on outn, most of it between the drain
+and source strips of the pair. Magic extracts capacitance only, so the extracted figures leave out wire and
+contact resistance. The load contacts alone (152 ohm each, 56 at each end of a segment) add about 11 ohm to each
+240 ohm load, which raises the gain and lowers the bandwidth by about 4.5%.
+
+The planted fault tests/faults/gain_stage_open_load.patch leaves out the via that lands one load's jumper, and
+LVS catches it.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top level readout.spice with wire loads |
+| layout/ | klayout.db drawings of the drawn blocks and their device primitives |
 | benches/ | ngspice decks: whole-circuit benches, block benches, the detector model |
 | scripts/ | measurements (bit checker, compression fit, settling, noise contributors) and the PRBS generator |
 | rtl/, tb/ | control logic and its sequence test |
