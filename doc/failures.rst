@@ -60,6 +60,56 @@ the 43 mW allows. The bias change for the low-resistor crossing (below) left
 The levers left are outside the doubler: a larger gate-bias resistor, a quieter
 first gain stage, or a lower bandwidth target.
 
+Doubler noise with low-threshold devices
+----------------------------------------
+
+M1 to M4 are now nfet_01v8_lvt. The kit's lvt flicker fit is about 2000 times
+lower than nfet_01v8's at 100 MHz, so the doubler's flicker term fell from
+5.0 to under 0.01 nV^2/Hz (tb_ftd_stage), and the stage's own noise from 3.54 to
+2.60 nV/rtHz. This rests on the kit's flicker model, extrapolated four to five
+decades. What is left is channel thermal noise, about 1.7 times 4kT/gm at
+L 0.15 um.
+
+Gate area no longer buys noise, so W only trades the doubler's noise against
+the input pole. From 200 to 280 um the chain's noise at the worst crossing
+moved by about 3% while the bandwidth at tt fell from 1.90 to 1.66 GHz. We chose
+216 um in 4 um fingers, which keeps the former bandwidth and input capacitance
+(1.87 GHz at tt, 1.67 at slow_hot, 168 fF).
+
+More tail current did not help either. With the load drop held at ss, 85 C,
+1.71 V and low resistors, the doubler's gain is gm/Id times half the drop, so
+what the devices gain the following stages lose. Tails of 100, 112, 126 and 140
+fingers, each with RL scaled, gave 3.67, 3.66, 3.66 and 3.68 nV/rtHz at that
+crossing. We kept 120 fingers (20% more current, 39.3 mW in all at tt).
+
+The chain now gives 2.92 nV/rtHz at tt and 3.35 at slow_hot, but 3.63 at ss,
+85 C, 1.71 V, low resistors and 3.62 at ff at the same conditions, over the
+limit. There the 10 kohm alone is 3.8 nV^2/Hz, M1 to M4 5.5, and the first gain
+stage 2.0, about half of it that pair's flicker noise. A trial with low-threshold
+gain-stage pairs, not in this tree, gave 3.43 at both crossings. A larger drop
+(0.75 V, which the regular cascodes below would allow) gave 3.53 and cost 4% of
+bandwidth, so the drop stays at 0.60 V.
+
+Supply rejection of the doubler
+-------------------------------
+
+With the cascode gates on vdd, 1 V of supply ripple at 100 MHz reached the
+output as if 50 mV were at the detector (24 to 27.6 dB). The gates now sit on
+vcas, 46 kohm from vdd into 11.4 pF (0.29 MHz), and the cascodes are regular
+nfet_01v8 at L 0.2 um. The lvt cascodes passed 10 to 15% of the load ripple to
+their sources through their gds, and from there M1's Cgd carried it to the input
+gate. The regular ones pass 5 to 7%, and because the lvt core needs less gate
+voltage they still keep 0.22 V above Vdsat at ss, 85 C, 1.71 V, low resistors,
+with M1 to M4 at 0.20 V.
+
+The psrr bench gives 50 to 53 dB at 10 MHz but 37.2 to 39.8 dB at 100 MHz
+over the four corners and four crossings. Driving each block's supply alone
+shows why: the doubler's own branch gives 48 to 53 dB at both frequencies, but
+det_bias alone gives 39.1 to 41.5 dB at 100 MHz. The source's drain node (mid)
+follows about half of the supply ripple at 100 MHz, and det carries about 1%,
+which the input network treats as signal. The row stays open until det_bias is
+changed.
+
 Gain stage short of gain at L 0.15 um
 -------------------------------------
 
@@ -175,3 +225,57 @@ first compensation left about 10 degrees of phase margin, with the p2 pole near
 shows under 1% of overshoot at every corner. A 1.7 pF capacitor there slowed the
 whole circuit's start-up to 1.1 us, because the sense node slews on 2.7 uA, so
 it was halved.
+
+Detector current copied below its ratio
+---------------------------------------
+
+The detector current now comes from the Vgs/R loop at a sixteenth of its
+50 uA. A 5 um PMOS finger against the 10 um unit fingers carried 1.11 to 1.15
+times half a unit over the corners, two unit fingers in series 0.96 to 0.99,
+and a 10/2 finger 0.78 to 0.84. The copy is now one whole unit finger, and the
+halving is a 4:2 NMOS finger count at L 2 um. The sink sits at 0.52 V against
+its diode's 0.68 V and det_bias's own mirror loses 0.75%, so the current is
+3.07 uA at tt (Id/Isat 0.491) rather than 3.13 uA. The benches take the
+measured value.
+
+Power-down current over 1 uA at ff, 85 C and 1.71 V
+---------------------------------------------------
+
+With every mirror input pulled to its rail the crossings still read 1.06 and
+1.07 uA (powerdown bench). The vcm switch in bias_gen, a 40/0.15 PMOS that is
+off with the whole supply across it, leaked 0.94 uA into the vcm clamp, and
+det_bias's inverter PMOS (1.68/0.15) another 48 nA. Both are now L 0.25 um,
+which cuts their leakage by about four orders of magnitude. The reading is
+0.068 uA there and 0.059 uA at tt, still a settling tail rather than leakage.
+
+Gain lost with a plain low-threshold swap in the gain stage
+-----------------------------------------------------------
+
+With the 44 um pair changed to nfet_01v8_lvt at L 0.18 um the chain fell from
+28.26 to 27.69 dB at ff, 85 C, 1.71 V and low resistors (ac bench). The lvt
+device's output conductance is higher (gm times ro about 23 instead of 34 at
+tt), and the low RL of that corner leaves nothing to spare. At L 0.15 um it was
+27.36 dB, and L 0.25 um cost about 4 dB at every corner. A 48 um pair at
+L 0.16 um gives 29.0 dB there, with more bandwidth than before.
+
+Gain-stage tails short of headroom at ss, 85 C, 1.71 V and low resistors
+------------------------------------------------------------------------
+
+The lower Vgs of the lvt pair lifted the tails from 75 to 95 mV above Vdsat to
+170 to 200 mV at this crossing, but their gds was still 0.7 mS against 0.26 mS
+at tt. We halved the tail mirror's current density (8 um units, W 400 um, the
+same 50:1 ratio), which gives 263 to 272 mV. The buffer's followers became
+lvt devices too, which lifts the output level from 0.62 to 0.77 V at tt and
+leaves the sinks 326 mV above Vdsat at the crossing.
+
+Supply rejection held at 100 MHz by the detector current source
+----------------------------------------------------------------
+
+With the doubler's cascode gates filtered, the supply-rejection row still read
+37.2 to 39.8 dB at 100 MHz over the corners (psrr bench). Driving each block's
+supply on its own gave 48 to 52 dB for the doubler, 55 to 63 dB for bias_gen
+and 39 to 41.5 dB for det_bias. The drain of the detector current source (mid)
+followed about half the supply ripple at 100 MHz through the source's junction
+and overlap capacitance, and the steering cascode passed it to det as signal
+current. About 1 pF of NMOS gate capacitance from mid to vss gives 48 to 50 dB,
+and the current still settles in under 5 ns after an en_idet edge.
