@@ -10,7 +10,6 @@ OUTPUT = os.path.join(ROOT, "build", "gds", "gain_stage.gds")
 
 RING = 0.34
 MARGIN = 0.45
-MIRROR_ROWS = 3
 
 
 def read_schematic(path):
@@ -75,11 +74,6 @@ def draw(schematic=SCHEMATIC):
     riser_x = pair_length / 2 + 0.75
     center = pair_length / 2 + 1.4
 
-    # side rows of the tail device, three a side, the diode alone under the pair
-    side_rows = split_rows(tail_nf // 2, MIRROR_ROWS)
-    side_length = max(dv.row_length(mirror_l, n + 2) for n in side_rows)
-    side_inner = center + RING + 1.0 + MARGIN
-    side_center = side_inner + side_length / 2
     # Contacts are 152 ohm each and the extraction leaves them out, so each end of a load
     # segment gets four rows (about 2.7 ohm an end, 4.5% of a load over its four ends).
     segment = load["l"] / 2
@@ -88,15 +82,30 @@ def draw(schematic=SCHEMATIC):
     head = dv.generic_po_head(rows)
     gap = 0.5
     quad_half = gap + 2 * head + segment
-    half = max(side_inner + side_length + 0.8, quad_half + 1.0)
+    quad_height = 2 * load_w + 3 * 1.6 + 2 * 1.0 + 2 * MARGIN
 
-    # tail rows from the top: level with the pair, middle, level with the diode; gates up, dummies down
-    row_bottom = [None, None, None]
-    row_bottom[2] = MARGIN + 0.5
-    row_bottom[1] = row_bottom[2] + mirror_w + 1.4
-    row_bottom[0] = row_bottom[1] + mirror_w + 1.4
-    pair_bottom = row_bottom[0] + mirror_w / 2 - pair_w / 2
-    band_top = max(row_bottom[0] + mirror_w, pair_bottom + pair_w) + 0.62 + MARGIN
+    # tail rows on each side of the pair, the diode alone under it; the row count that gives
+    # the smaller block wins
+    def floorplan(count):
+        side_rows = split_rows(tail_nf // 2, count)
+        side_length = max(dv.row_length(mirror_l, n + 2) for n in side_rows)
+        side_inner = center + RING + 1.0 + MARGIN
+        half = max(side_inner + side_length + 0.8, quad_half + 1.0)
+
+        # from the top: level with the pair, ..., level with the diode; gates up, dummies down
+        row_bottom = [MARGIN + 0.5]
+        for _ in side_rows[1:]:
+            row_bottom.insert(0, row_bottom[0] + mirror_w + 1.4)
+        diode_top = row_bottom[-1] + mirror_w + 0.62
+        lowest_pair = diode_top + MARGIN + RING + MARGIN + 0.62
+        lift = max(0, lowest_pair - (row_bottom[0] + mirror_w / 2 - pair_w / 2))
+        row_bottom[0] += lift
+        pair_bottom = row_bottom[0] + mirror_w / 2 - pair_w / 2
+        band_top = max(row_bottom[0] + mirror_w, pair_bottom + pair_w) + 0.62 + MARGIN
+        area = 2 * half * (band_top + quad_height)
+        return area, side_rows, side_inner + side_length / 2, half, row_bottom, pair_bottom, band_top
+
+    _, side_rows, side_center, half, row_bottom, pair_bottom, band_top = min(floorplan(n) for n in (2, 3))
     split_y = pair_bottom - 0.62 - MARGIN - RING
 
     # input pair
@@ -121,7 +130,7 @@ def draw(schematic=SCHEMATIC):
 
     # diode under the pair, its ibias strap level with the bottom tail rows' straps
     diode_length = dv.row_length(mirror_l, 3)
-    diode = dv.nmos_row(d, -diode_length / 2, row_bottom[2], mirror_w, mirror_l,
+    diode = dv.nmos_row(d, -diode_length / 2, row_bottom[-1], mirror_w, mirror_l,
                         [None, "ibias", None], ["vss", "vss", "ibias", "ibias"],
                         flavour=m3["model"], sides={"ibias": "top"})
     pad = diode.heads["ibias"]
@@ -164,20 +173,20 @@ def draw(schematic=SCHEMATIC):
         inner = top_tail[0] if sign > 0 else top_tail[2]
         edge = tail_strap[2] if sign > 0 else tail_strap[0]
         d.box("met2", (min(inner, edge), ty - height / 2, max(inner, edge), ty + height / 2))
-        middle_ids, middle_row = tail_bands[1][1], tail_bands[1][2]
+        bottom_ids, bottom_row = tail_bands[-1][1], tail_bands[-1][2]
         for fraction in (0.25, 0.75):
-            rx = middle_row.strip_x[middle_ids[int(fraction * (len(middle_ids) - 1) + 0.5)]]
-            d.box("met3", (rx - 0.2, tail_bands[2][0][1], rx + 0.2, tail_bands[0][0][3]))
+            rx = bottom_row.strip_x[bottom_ids[int(fraction * (len(bottom_ids) - 1) + 0.5)]]
+            d.box("met3", (rx - 0.2, tail_bands[-1][0][1], rx + 0.2, tail_bands[0][0][3]))
             for band, _, _ in tail_bands:
                 dv.via(d, (rx - 0.2, band[1], rx + 0.2, band[3]), "met2", "met3")
 
         # ibias: the bottom row's strap to the diode on met2, a met3 riser up through the others
-        near = ibias_pads[2][0] if sign > 0 else ibias_pads[2][2]
+        near = ibias_pads[-1][0] if sign > 0 else ibias_pads[-1][2]
         rx = near + sign * 0.3
         dv.via(d, (rx - 0.25, ibias_y[0], rx + 0.25, ibias_y[1]), "met1", "met3")
         d.box("met2", (min(0, rx), ibias_y[0], max(0, rx), ibias_y[1]))
         d.box("met3", (rx - 0.25, ibias_y[0], rx + 0.25, ibias_pads[0][3]))
-        for pad in ibias_pads[:2]:
+        for pad in ibias_pads[:-1]:
             dv.via(d, (rx - 0.25, pad[1], rx + 0.25, pad[3]), "met1", "met3")
     dv.via(d, (-0.25, ibias_y[0], 0.25, ibias_y[1]), "met1", "met2")
 

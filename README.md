@@ -102,8 +102,9 @@ The input pair is one row of 16 fingers in drain-sharing pairs ordered ABBA ABBA
 gate and diffusion are tied to the tail. Each load is split into two series segments of half its length, and the
 four segments form a cross-coupled quad (A over B on the left, B over A on the right), so both loads share one
 centroid and the two signal paths are mirror images. A met1 and a met2 jumper join the segments where they cross
-between the rows, and a dummy poly strip lies above and below the quad. The 50 tail fingers sit in three rows on
-each side of the pair, the diode alone under it, and every group has its own p-tap ring. The block is 1336 um^2.
+between the rows, and a dummy poly strip lies above and below the quad. The 50 tail fingers sit in rows on each
+side of the pair (two rows a side for the present 8 um fingers, the count that gives the smaller block), the diode
+alone under the pair, and every group has its own p-tap ring. The block is 1636 um^2.
 
 | Port | Layer | Where |
 |---|---|---|
@@ -120,13 +121,13 @@ extracted bandwidth to at least 4 GHz at every corner. The gain is printed but n
 
 | Corner | Stage current | Gain, schematic | Gain, extracted | Bandwidth, schematic | Bandwidth, extracted |
 |---|---|---|---|---|---|
-| tt | 2.41 mA | 2.552 | 2.552 | 6.46 GHz | 5.32 GHz |
-| slow_hot | 2.03 mA | 2.522 | 2.510 | 5.44 GHz | 4.47 GHz |
-| slow_cold | 1.77 mA | 2.511 | 2.494 | 5.86 GHz | 4.82 GHz |
-| fast_cold | 3.02 mA | 2.619 | 2.630 | 7.41 GHz | 6.12 GHz |
+| tt | 2.47 mA | 2.777 | 2.777 | 7.00 GHz | 5.74 GHz |
+| slow_hot | 2.07 mA | 2.795 | 2.785 | 5.54 GHz | 4.55 GHz |
+| slow_cold | 1.81 mA | 2.835 | 2.822 | 5.95 GHz | 4.89 GHz |
+| fast_cold | 3.12 mA | 2.719 | 2.725 | 8.73 GHz | 7.14 GHz |
 
-Extraction adds 139 fF of wiring capacitance, 16.1 fF on outp and 15.8 fF on outn, most of it between the drain
-and source strips of the pair. Magic extracts capacitance only, so the extracted figures leave out wire and
+Extraction adds 192 fF of wiring capacitance, 17.4 fF of it on outp and 17.0 fF on outn, mostly between the
+drain and source strips of the pair. Magic extracts capacitance only, so the extracted figures leave out wire and
 contact resistance. The load contacts alone (152 ohm each, 56 at each end of a segment) add about 11 ohm to each
 240 ohm load, which raises the gain and lowers the bandwidth by about 4.5%.
 
