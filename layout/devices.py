@@ -48,6 +48,20 @@ def union(*boxes):
             max(b[2] for b in boxes), max(b[3] for b in boxes))
 
 
+def read_sizes(path):
+    """Model and sizes of every X device in a one-subcircuit SPICE file, by instance name."""
+    devices = {}
+    for line in open(path):
+        words = line.split("$")[0].split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        model = [w for w in words[1:] if "=" not in w][-1]
+        sizes = {k.lower(): float(v) for k, v in (w.split("=", 1) for w in words if "=" in w)}
+        sizes.setdefault("nf", 1)
+        devices[words[0].upper()] = dict(sizes, model=model.replace("sky130_fd_pr__", ""))
+    return devices
+
+
 class Drawing:
     def __init__(self, name):
         self.layout = db.Layout()

@@ -12,19 +12,6 @@ RING = 0.34
 MARGIN = 0.45
 
 
-def read_schematic(path):
-    devices = {}
-    for line in open(path):
-        words = line.split()
-        if not words or not words[0].upper().startswith("X"):
-            continue
-        model = [w for w in words[1:] if "=" not in w][-1]
-        sizes = {k.lower(): float(v) for k, v in (w.split("=", 1) for w in words if "=" in w)}
-        sizes.setdefault("nf", 1)
-        devices[words[0].upper()] = dict(sizes, model=model.replace("sky130_fd_pr__", ""))
-    return devices
-
-
 def split_rows(fingers, rows):
     sizes = [fingers // rows] * rows
     for i in (1, 0, 2)[:fingers % rows]:
@@ -42,7 +29,7 @@ def bands(y, w, names):
 
 
 def draw(schematic=SCHEMATIC):
-    devices = read_schematic(schematic)
+    devices = dv.read_sizes(schematic)
     m1, m2, m3, m4 = (devices[k] for k in ("XM1", "XM2", "XM3", "XM4"))
     load, other_load = devices["XR1"], devices["XR2"]
     if (m1["model"], m1["w"], m1["l"], m1["nf"]) != (m2["model"], m2["w"], m2["l"], m2["nf"]):
