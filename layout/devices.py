@@ -9,7 +9,6 @@ LAYERS = {
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
     "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "lvtn": (125, 44),
-    "boundary": (235, 4),
 }
 LABEL_LAYERS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
@@ -94,11 +93,6 @@ class Drawing:
                 self.box(layer, (x, y, x + size, y + size))
         return (x0, y0, x0 + nx * pitch - space, y0 + ny * pitch - space)
 
-    def bounds(self):
-        box = self.cell.bbox()
-        dbu = self.layout.dbu
-        return (box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu)
-
     def write(self, path):
         self.layout.write(path)
 
@@ -118,16 +112,6 @@ def via(d, box, bottom, top, vertical=True):
         mx, my = (across, along) if vertical else (along, across)
         d.cuts(name, box, size, space, mx, my)
     return box
-
-
-def wire(d, layer, x1, y1, x2, y2, width):
-    """A straight wire of the given width between two points on one axis."""
-    half = width / 2
-    if abs(y1 - y2) < EPSILON:
-        return d.box(layer, (min(x1, x2) - half, y1 - half, max(x1, x2) + half, y1 + half))
-    if abs(x1 - x2) < EPSILON:
-        return d.box(layer, (x1 - half, min(y1, y2) - half, x1 + half, max(y1, y2) + half))
-    raise ValueError("wires run along one axis")
 
 
 # Transistors
@@ -352,11 +336,6 @@ def res_high_po(d, x, y, l):
         placed = d.cuts("mcon", (middle - 0.085, slot_y[0], middle + 0.085, slot_y[1]), 0.17, 0.19, 0, 0)
         pads.append(d.box("met1", (middle - 0.125, placed[1] - 0.065, middle + 0.125, placed[3] + 0.065)))
     return pads
-
-
-def poly_dummy(d, box):
-    d.box("poly", box)
-    return box
 
 
 # MIM capacitor
