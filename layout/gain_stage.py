@@ -149,8 +149,8 @@ def draw(schematic=SCHEMATIC):
             tail_bands.append((dv.strap(d, row, tail_ids, *row_band["tail"]), tail_ids, row))
             for name in ("vss", "vss2"):
                 band = dv.strap(d, row, vss_ids, *row_band[name])
-                outer = sign * (half + RING / 2)
-                d.box("met2", (min(band[0], outer), band[1], max(band[2], outer), band[3]))
+                bus_x = sign * (half + RING / 2)
+                d.box("met2", (min(band[0], bus_x), band[1], max(band[2], bus_x), band[3]))
             ibias_pads.append(row.heads["ibias"])
 
         # tail: the pair's strap straight across to the top row, met3 risers down through the others
@@ -205,7 +205,7 @@ def draw(schematic=SCHEMATIC):
 
     # guard rings: one around the block, bars between the quad, the pair, the diode and the sides
     top_bar = (-half, band_top, half, band_top + RING)
-    outer = dv.ptap_ring(d, (-half, 0, half, quad_top))
+    ring = dv.ptap_ring(d, (-half, 0, half, quad_top))
     dv.ptap_bar(d, top_bar)
     for sign in (1, -1):
         dv.ptap_bar(d, (min(sign * center, sign * (center + RING)), 0,
@@ -222,7 +222,7 @@ def draw(schematic=SCHEMATIC):
 
     # supplies
     rail_bottom = d.box("met2", (-half - RING, -RING - 0.6, half + RING, 0.26))
-    dv.via(d, outer[0], "met1", "met2", vertical=False)
+    dv.via(d, ring[0], "met1", "met2", vertical=False)
     rail_top = d.box("met2", (-half - RING, quad_top - 0.26, half + RING, quad_top + RING + 0.6))
     for sign in (1, -1):
         x = sign * (half + RING / 2)
