@@ -1,7 +1,7 @@
 # Readout front end: characterisation, tests and sign-off
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise compression power startup link wake bias_loop
+BENCHES := ac noise compression psrr power powerdown startup link wake bias_loop
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
 LAYOUTS := $(filter-out layout/devices.py,$(wildcard layout/*.py))
@@ -11,17 +11,21 @@ GDS := $(patsubst layout/%.py,build/gds/%.gds,$(LAYOUTS))
 
 all: characterise
 
-# Typical-corner characterisation of the whole circuit. A missed row is printed
-# as missed, since signoff/pending is the list of what is open.
-characterise: rtl
+# Typical-corner characterisation of the whole circuit, with the drawn blocks
+# extracted, then the ac bench and the operating point on the schematics alone.
+# A missed row is printed as missed, since signoff/pending is the list of what is open.
+characterise: rtl gds
 	@mkdir -p build
-	@rm -f build/characterise.log
+	@rm -f build/characterise.log build/characterise_schematic.log
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/readout.toml $$bench --corner tt --samples 0 >> build/characterise.log 2>&1; \
 	done; true
-	@echo "Typical corner, schematics with wire loads (signoff sim, log in build/characterise.log)"
+	@signoff sim signoff/readout.toml ac --corner tt --schematic > build/characterise_schematic.log 2>&1; true
+	@signoff sim signoff/readout.toml op --corner tt --schematic >> build/characterise_schematic.log 2>&1; true
+	@echo "Typical corner, drawn blocks extracted (signoff sim, log in build/characterise.log)"
 	@grep -E '^row ' build/characterise.log | sed -e 's/^row //' -e 's/; .*//'
-	@grep -o 'bw_schematic_ghz=[0-9.e+-]*' build/characterise.log | sed 's/=/ on the schematic, no extracted blocks yet: /'
+	@echo "Typical corner, every block a schematic (log in build/characterise_schematic.log)"
+	@grep -o -E '(bw_ghz|gain_db|least_margin_mv)=[0-9.e+-]*' build/characterise_schematic.log
 
 # Each block's own bench once at every crossing, outside CI
 CROSSINGS := slow_hot_rlow slow_cold_rlow fast_hot_rlow fast_hot_rhigh
@@ -30,7 +34,7 @@ BLOCK_BENCHES := tb_det_bias tb_ftd_stage tb_gain_stage tb_sf_buffer tb_bias_gen
 crossings:
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@for bench in $(BLOCK_BENCHES); do for corner in $(CROSSINGS); do \
-	  signoff sim signoff/crossings.toml $$bench --corner $$corner --samples 0 > /dev/null 2>&1; \
+	  signoff sim signoff/crossings.toml $$bench --corner $$corner --samples 0 --schematic > /dev/null 2>&1; \
 	  cp build/signoff/crossings.sim.$$bench/spec/$$bench/$$corner/run.log build/crossings/$$bench.$$corner.log || exit 1; \
 	done; done
 	$(PYTHON) scripts/crossings_report.py build/crossings/*.log > doc/crossings.rst

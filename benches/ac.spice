@@ -34,8 +34,8 @@ let peaking = peak - gain_at_100m
 
 if $biased
   echo "gain_db = $&gain_at_100m"
-  let bw_schematic_ghz = f3db / 1e9
-  echo "bw_schematic_ghz = $&bw_schematic_ghz"
+  let bw_ghz = f3db / 1e9
+  echo "bw_ghz = $&bw_ghz"
   echo "peaking_db = $&peaking"
   echo "idet_ratio = $ratio"
 else
