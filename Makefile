@@ -3,8 +3,10 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise compression power startup link wake bias_loop
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+LAYOUTS := build/gds/ftd_stage.gds
 
-.PHONY: all characterise crossings rtl logic-test unit-test signoff test clean
+.PHONY: all characterise crossings rtl layouts plots logic-test unit-test signoff test clean
 
 all: characterise
 
@@ -37,6 +39,18 @@ benches/prbs7.spice: scripts/prbs.py
 
 rtl: build/rtl/readout_ctrl.vvp
 
+# Drawn blocks, from their klayout.db scripts
+layouts: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py layout/devices.py cells/%.spice
+	@mkdir -p build/gds
+	$(KLAYOUT_PYTHON) $<
+
+plots: $(patsubst build/gds/%.gds,doc/%_layout.png,$(LAYOUTS))
+
+doc/%_layout.png: build/gds/%.gds scripts/plot_layout.py
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py $< $@
+
 build/rtl/readout_ctrl.vvp: rtl/readout_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
@@ -51,7 +65,7 @@ logic-test: build/rtl/readout_ctrl_tb
 unit-test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layouts
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

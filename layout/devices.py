@@ -72,8 +72,9 @@ class Drawing:
         if nx == 0 or ny == 0:
             raise ValueError(f"no room for {layer} in {box}")
         pitch = size + space
-        x0 = (box[0] + box[2]) / 2 - (nx * pitch - space) / 2
-        y0 = (box[1] + box[3]) / 2 - (ny * pitch - space) / 2
+        # The array's origin goes on the grid, so that every cut keeps its size.
+        x0 = snap((box[0] + box[2]) / 2 - (nx * pitch - space) / 2) / 1000
+        y0 = snap((box[1] + box[3]) / 2 - (ny * pitch - space) / 2) / 1000
         for i in range(nx):
             for j in range(ny):
                 x, y = x0 + i * pitch, y0 + j * pitch
@@ -125,19 +126,25 @@ class Row:
         self.strips = []        # met1 box of each diffusion strip
         self.nets = []
         self.heads = {}         # gate net: met1 strap over its gate heads
+        self.pads = {}          # gate net: met1 pad of each of its heads
         self.diff = None
         self.extent = None
 
 
-def nmos_row(d, x, y, w, l, gates, nets, flavour="nfet_01v8", sides=None, strap=0.4):
+def nmos_row(d, x, y, w, l, gates, nets, flavour="nfet_01v8", sides=None, strap=0.4, lanes=None,
+             islands=()):
     """Vertical fingers of width w and length l with shared diffusion, left edge of the
     diffusion at x and its bottom at y.
 
     gates[i] is the gate net of finger i, or None for a dummy whose gate is tied by li
     to its outer strip. nets[i] is the net of diffusion strip i. sides maps a gate net to
-    "top" or "bottom", where its contacts and met1 strap go.
+    "top" or "bottom", where its contacts and met1 strap go. lanes maps a gate net to an
+    extra distance of its heads from the diffusion, so that two nets can share a side.
+    Gate nets in islands keep a met1 pad on each head instead of one strap, for a strap
+    on a higher metal.
     """
     sides = sides or {}
+    lanes = lanes or {}
     if len(nets) != len(gates) + 1:
         raise ValueError("a row needs one more strip than fingers")
     row = Row()
@@ -185,7 +192,8 @@ def nmos_row(d, x, y, w, l, gates, nets, flavour="nfet_01v8", sides=None, strap=
     for gate, first, last in runs:
         side = dummy_side[first] if gate is None else sides.get(gate, "top")
         sign = 1 if side == "top" else -1
-        base = y + w if side == "top" else y
+        lane = lanes.get(gate, 0)
+        base = y + w + lane if side == "top" else y - lane
 
         def span(a, b):
             return (min(base + sign * a, base + sign * b), max(base + sign * a, base + sign * b))
@@ -197,7 +205,7 @@ def nmos_row(d, x, y, w, l, gates, nets, flavour="nfet_01v8", sides=None, strap=
         bar_y = span(0.17, 0.50)
         licon_y = span(0.25, 0.42)
         for i in range(first, last + 1):
-            finger_y = span(-w - 0.13, 0.17)
+            finger_y = span(-w - 0.13 - lane, 0.17)
             d.box("poly", (gate_x[i] - l / 2, finger_y[0], gate_x[i] + l / 2, finger_y[1]))
         d.box("poly", (left, bar_y[0], right, bar_y[1]))
         placed = d.cuts("licon", (left, licon_y[0], right, licon_y[1]), LICON, LICON_SPACE, 0.05, 0)
@@ -215,6 +223,7 @@ def nmos_row(d, x, y, w, l, gates, nets, flavour="nfet_01v8", sides=None, strap=
             pad_y = span(0.22, 0.22 + strap)
             pad = (li_box[0], pad_y[0], li_box[2], pad_y[1])
             row.heads[gate] = union(row.heads[gate], pad) if gate in row.heads else pad
+            row.pads.setdefault(gate, []).append(pad)
         top = max(top, bar_y[1])
         bottom = min(bottom, bar_y[0])
 
@@ -223,7 +232,8 @@ def nmos_row(d, x, y, w, l, gates, nets, flavour="nfet_01v8", sides=None, strap=
         if placed:
             d.box("npc", grow(union(*placed), 0.1))
     for gate, pad in row.heads.items():
-        d.box("met1", pad)
+        for piece in (row.pads[gate] if gate in islands else [pad]):
+            d.box("met1", piece)
         top, bottom = max(top, pad[3]), min(bottom, pad[1])
     for gate in row.heads:
         others = [p for g, p in row.heads.items() if g != gate]
@@ -316,6 +326,20 @@ def res_high_po(d, x, y, l):
     return pads
 
 
+def res_high_po_series(d, x, y, l, segments, pitch=1.2):
+    """res_high_po of total length l in equal segments pitch apart from (x, y), to the
+    left for a negative pitch, joined at alternate ends; returns the met1 pads of its two
+    ends, the first segment's bottom one first. Neighbouring segments' implants overlap,
+    as their spacing rules need."""
+    length = l / segments
+    pads = [res_high_po(d, x + k * pitch, y, length) for k in range(segments)]
+    for k in range(segments - 1):
+        end = 1 if k % 2 == 0 else 0
+        a, b = pads[k][end], pads[k + 1][end]
+        d.box("met1", (min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3])))
+    return pads[0][0], pads[-1][1 if segments % 2 else 0]
+
+
 def poly_dummy(d, box):
     d.box("poly", box)
     return box
@@ -323,14 +347,41 @@ def poly_dummy(d, box):
 
 # MIM capacitor
 
-def cap_mim_m3_1(d, x, y, w, l):
+def cap_mim_m3_1(d, x, y, w, l, strip=True):
     """cap_mim_m3_1 with its capm at (x, y); returns the met4 top plate and the met4
-    strip that reaches the met3 bottom plate on the right."""
+    strip that reaches the met3 bottom plate on the right, or None without the strip,
+    for a bottom plate wired on met3."""
     capm = d.box("capm", (x, y, x + w, y + l))
-    d.box("met3", (x - 0.2, y - 0.2, x + w + 1.66, y + l + 0.2))
+    d.box("met3", (x - 0.2, y - 0.2, x + w + (1.66 if strip else 0.2), y + l + 0.2))
     top = d.box("met4", grow(capm, -0.195))
     d.cuts("via3", grow(capm, -0.2), 0.2, 0.2, 0.2, 0.2)
-    strip = (x + w + 1.16, y - 0.14, x + w + 1.64, y + l + 0.14)
-    d.box("met4", strip)
-    d.cuts("via3", (x + w + 1.3, strip[1], x + w + 1.5, strip[3]), 0.2, 0.2, 0, 0.2)
-    return top, strip
+    if not strip:
+        return top, None
+    reach = (x + w + 1.16, y - 0.14, x + w + 1.64, y + l + 0.14)
+    d.box("met4", reach)
+    d.cuts("via3", (x + w + 1.3, reach[1], x + w + 1.5, reach[3]), 0.2, 0.2, 0, 0.2)
+    return top, reach
+
+
+# Orientation
+
+def mirror(box):
+    return (-box[2], box[1], -box[0], box[3])
+
+
+class Mirrored:
+    """Draws through to a drawing reflected across x = 0, so that a primitive drawn one
+    way round serves the other. Boxes given and returned stay in the reflected frame."""
+
+    def __init__(self, drawing):
+        self.drawing = drawing
+
+    def box(self, layer, box):
+        self.drawing.box(layer, mirror(box))
+        return box
+
+    def cuts(self, layer, box, size, space, margin_x, margin_y):
+        return mirror(self.drawing.cuts(layer, mirror(box), size, space, margin_x, margin_y))
+
+    def label(self, layer, x, y, text):
+        self.drawing.label(layer, -x, y, text)
