@@ -369,19 +369,28 @@ def mirror(box):
     return (-box[2], box[1], -box[0], box[3])
 
 
-class Mirrored:
-    """Draws through to a drawing reflected across x = 0, so that a primitive drawn one
-    way round serves the other. Boxes given and returned stay in the reflected frame."""
+def transpose(box):
+    return (box[1], box[0], box[3], box[2])
 
-    def __init__(self, drawing):
+
+class Reflected:
+    """Draws through to a drawing reflected across x = 0 ("mirror") or across the
+    diagonal ("transpose"), so that a primitive drawn one way serves the other. Boxes
+    given and returned stay in the reflected frame."""
+
+    def __init__(self, drawing, how):
         self.drawing = drawing
+        self.swap = how == "transpose"
+        self.map = transpose if self.swap else mirror
 
     def box(self, layer, box):
-        self.drawing.box(layer, mirror(box))
+        self.drawing.box(layer, self.map(box))
         return box
 
     def cuts(self, layer, box, size, space, margin_x, margin_y):
-        return mirror(self.drawing.cuts(layer, mirror(box), size, space, margin_x, margin_y))
+        margins = (margin_y, margin_x) if self.swap else (margin_x, margin_y)
+        return self.map(self.drawing.cuts(layer, self.map(box), size, space, *margins))
 
     def label(self, layer, x, y, text):
-        self.drawing.label(layer, -x, y, text)
+        point = self.map((x, y, x, y))
+        self.drawing.label(layer, point[0], point[1], text)

@@ -26,10 +26,11 @@ CN_SLOTS = ((-1, 0), (-1, 4), (1, 5), (1, 9))
 SOURCE_SLOTS = {"sa": (1, 6), "sb": (3, 8)}
 VSS_SLOTS = (0, 2, 5, 7)
 
-# Load segments and cascode groups, left to right: each has a common centroid and is
-# its own mirror image with n and p exchanged
-LOAD_ORDER = "ABBABAAB"
+# Cascode groups, left to right: a common centroid, and the mirror image of itself
+# with n and p exchanged
 CASCODE_ORDER = "PNNPNPPN"
+JUMPER = 2.2
+LOAD_GAP = 6.0
 
 
 def read_schematic(path):
@@ -135,7 +136,7 @@ def draw(schematic=SCHEMATIC):
     full_length = row_length(tail_l, 2 * units + 2)
     half_length = row_length(tail_l, 2 * half_units + 2)
     diode_length = row_length(tail_l, 3)
-    group_length = row_length(cascode_l, group + 2)
+    group_length = row_length(cascode_l, group)
     bias_span = 2 * RESISTOR_PITCH + 0.35
     mim_gap = 2.5
     bias_x = mim_gap + coupling["w"] + 1.8
@@ -195,48 +196,78 @@ def draw(schematic=SCHEMATIC):
                        flavour=pair["model"], sides={"in": "top", "g23": "bottom", "vbq": "bottom"}, lanes=lanes,
                        islands=("in",))
 
-    # cascodes: eight groups with dummies
+    # cascodes: eight groups. They carry no dummy fingers, as a dummy tied to cn or cp
+    # loads the cascode source by a whole finger's gate and costs some 12% of bandwidth.
     cascode_bar = row1.extent[3] + MARGIN
     cascode_bottom = cascode_bar + RING + MARGIN + 0.62
     groups = []
     for k, kind in enumerate(CASCODE_ORDER):
         source, drain = ("cn", "dn") if kind == "N" else ("cp", "dp")
         x0 = (k - len(CASCODE_ORDER) / 2) * (group_length + GROUP_GAP) + GROUP_GAP / 2
-        groups.append(dv.nmos_row(d, x0, cascode_bottom, cascode_w, cascode_l, [None] + ["vcas"] * group + [None],
-                                  [source, source] + [drain, source] * (group // 2) + [source],
+        groups.append(dv.nmos_row(d, x0, cascode_bottom, cascode_w, cascode_l, ["vcas"] * group,
+                                  [source] + [drain, source] * (group // 2),
                                   flavour=cascode["model"], sides={"vcas": "bottom"}))
-    cascode_top = cascode_bottom + cascode_w + 0.5
+    cascode_top = cascode_bottom + cascode_w + 0.13
 
-    # loads: four segments a side in parallel, vdd at the top
+    # loads: a cross-coupled quad of series halves, drawn across the page. The n load
+    # runs top left then bottom right, the p load top right then bottom left, each from
+    # vdd at its outer end, so that the two are mirror images and share one centroid.
     load_bar = cascode_top + MARGIN
-    load_w = load["w"] / (len(LOAD_ORDER) // 2)
-    load_pitch = load_w + 1.5
-    load_bottom = load_bar + RING + MARGIN + 1.31
-    load_pads = []
-    for k, kind in enumerate(LOAD_ORDER):
-        xc = (k - (len(LOAD_ORDER) - 1) / 2) * load_pitch
-        bottom, top = dv.res_generic_po(d, xc - load_w / 2, load_bottom, load_w, load["l"])
-        load_pads.append(("dn" if kind == "A" else "dp", xc, bottom, top))
-    load_top = load_bottom + load["l"] + 0.71
+    half = load["l"] / 2
+    load_bottom = load_bar + RING + MARGIN + 2.0
+    rows_y = (load_bottom, load_bottom + load["w"] + 1.0)
+    across = dv.Reflected(d, "transpose")
+    load_pads = {}
+    for row, y in zip(("bottom", "top"), rows_y):
+        for side in (-1, 1):
+            x0 = LOAD_GAP / 2 + 0.71 if side > 0 else -LOAD_GAP / 2 - 0.71 - half
+            left, right = (dv.transpose(pad) for pad in dv.res_generic_po(across, y, x0, load["w"], half))
+            load_pads[row, side] = {"inner": left if side > 0 else right, "outer": right if side > 0 else left}
+    load_top = rows_y[1] + load["w"]
 
-    # dummy load segments, tied to the ring below
-    for sign in (-1, 1):
-        edge = sign * len(LOAD_ORDER) / 2 * load_pitch
-        x_low, x_high = sorted((edge, edge + sign * load_w))
-        d.box("poly", (x_low, load_bottom - 0.71, x_high, load_top))
-        contact = (x_low + 0.2, load_bottom - 0.5, x_high - 0.2, load_bottom - 0.33)
-        placed = d.cuts("licon", contact, dv.LICON, dv.LICON_SPACE, 0, 0)
-        d.box("npc", dv.grow(placed, 0.1))
-        d.box("li", (placed[0] - 0.08, load_bar, placed[2] + 0.08, placed[3] + 0.08))
+    # jumpers: in at the inner end of a top half, down the centre, out to the other
+    # side's bottom half; n in the upper slot of each row, p in the lower one
+    for net, side, slot in (("dn", -1, 1), ("dp", 1, 0)):
+        spans = []
+        for y in rows_y:
+            low = y + 0.3 if slot == 0 else y + load["w"] - 0.3 - JUMPER
+            spans.append((low, low + JUMPER))
+        x = -side * 1.5
+        start_pad, end_pad = load_pads["top", side]["inner"], load_pads["bottom", -side]["inner"]
+        for pad, (low, high) in ((start_pad, spans[1]), (end_pad, spans[0])):
+            d.box("met1", (min(pad[0], x - JUMPER / 2), low, max(pad[2], x + JUMPER / 2), high))
+            dv.via(d, (x - JUMPER / 2, low, x + JUMPER / 2, high), "met1", "met2")
+        d.box("met2", (x - JUMPER / 2, spans[0][0], x + JUMPER / 2, spans[1][1]))
 
+    # dummy strips above and below the quad
+    quad_half = LOAD_GAP / 2 + 1.42 + half
+    dummies = [(load_bottom - 1.5, load_bottom - 0.5), (load_top + 0.5, load_top + 1.5)]
+    for low, high in dummies:
+        d.box("poly", (-quad_half, low, quad_half, high))
+    load_top = dummies[1][1]
     # vdd rail over the loads; met1 stays inside the stack's ring
     vdd_rail = (-stack_half, load_top + 0.45, resistor_x + 3.0, load_top + 4.45)
     inner_rail = (-stack_half + 0.5, vdd_rail[1], stack_half - 0.5, vdd_rail[3])
     d.box("met2", vdd_rail)
     d.box("met1", inner_rail)
     d.cuts("via1", inner_rail, 0.15, 0.17, 0.085, 0.085)
-    for net, xc, bottom, top in load_pads:
-        d.box("met1", (top[0], top[1], top[2], vdd_rail[1] + 0.1))
+    for side in (-1, 1):
+        pad = load_pads["top", side]["outer"]
+        outward = (pad[0] - 1.6, pad[2]) if side < 0 else (pad[0], pad[2] + 1.6)
+        d.box("met1", (outward[0], pad[1], outward[1], vdd_rail[1] + 0.1))
+
+    # dummy strips tied down to the ring below and up to the rail above
+    for (low, high), reach in zip(dummies, (load_bar, vdd_rail[1] + 0.1)):
+        for side in (-1, 1):
+            x = side * (quad_half - 0.6)
+            placed = d.cuts("licon", (x - 0.3, low + 0.2, x + 0.3, high - 0.2), dv.LICON, dv.LICON_SPACE, 0, 0)
+            d.box("npc", dv.grow(placed, 0.1))
+            if reach < low:
+                d.box("li", (placed[0] - 0.08, reach, placed[2] + 0.08, placed[3] + 0.08))
+            else:
+                pad = d.box("li", (placed[0] - 0.08, placed[1] - 0.08, placed[2] + 0.08, placed[3] + 0.08))
+                d.cuts("mcon", pad, 0.17, 0.19, 0, 0)
+                d.box("met1", (pad[0] - 0.05, pad[1] - 0.05, pad[2] + 0.05, reach))
 
     # coupling capacitors above the rail, bottom plates reached on met3 from below
     mim_y = vdd_rail[3] + 1.2
@@ -246,7 +277,7 @@ def draw(schematic=SCHEMATIC):
     # vcm resistors outside the capacitors, three segments each, output end lowest
     bias_y = mim_y + 0.3 + 2.08
     bias_ends = {}
-    for net, drawing, unmap in (("outn", d, lambda box: box), ("outp", dv.Mirrored(d), dv.mirror)):
+    for net, drawing, unmap in (("outn", d, lambda box: box), ("outp", dv.Reflected(d, "mirror"), dv.mirror)):
         first, last = dv.res_high_po_series(drawing, -bias_x - 0.35, bias_y, bias["l"], 3, -RESISTOR_PITCH)
         bias_ends[net] = (unmap(first), unmap(last))
     vcm_y = mim_y + coupling["l"] + 0.2 + 1.5
@@ -297,12 +328,12 @@ def draw(schematic=SCHEMATIC):
             riser(d, slot_x(side, k), vss_rail[1], max(l[1] for l in lands), lands)
 
     # loads down into the cascode drains, drains up into the capacitors' bottom plates
-    for net, xc, bottom, top in load_pads:
-        landing = (xc - load_w / 2, bottom[1] - 0.6, xc + load_w / 2, bottom[3])
-        d.box("met1", landing)
-        dv.via(d, landing, "met1", "met3")
+    for net, side in (("dn", 1), ("dp", -1)):
+        pad = load_pads["bottom", side]["outer"]
+        x_low, x_high = (pad[0], pad[0] + JUMPER) if side > 0 else (pad[2] - JUMPER, pad[2])
+        landing = dv.via(d, (x_low, pad[1], x_high, pad[1] + JUMPER), "met1", "met3")
         lands = spans_of(cascode_bands[net])
-        riser(d, xc, lands[0][0], landing[3], lands, width=load_w)
+        riser(d, (x_low + x_high) / 2, lands[0][0], landing[3], lands, width=JUMPER)
     for net, x in (("dn", mim_riser_x), ("dp", -mim_riser_x)):
         lands = spans_of(cascode_bands[net])
         riser(d, x, lands[0][0], mim_y, lands, width=1.0)
