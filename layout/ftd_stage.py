@@ -11,6 +11,8 @@ OUTPUT = os.path.join(ROOT, "build", "gds", "ftd_stage.gds")
 
 RING = 0.34
 MARGIN = 0.45
+HEAD = 0.62
+DUMMY_HEAD = 0.5
 GROUP_GAP = 0.7
 CHANNEL = 0.9
 FAR_LANE = 0.6
@@ -105,7 +107,7 @@ def draw(schematic=SCHEMATIC):
     tail = alike(devices, ["XMTA", "XMTB"])
     load = alike(devices, ["XRLN", "XRLP"], ("model", "w", "l"))
     coupling = alike(devices, ["XCP", "XCN"], ("model", "w", "l"))
-    bias = alike(devices, ["XRP", "XRN"], ("model", "w", "l"))
+    vcm_feed = alike(devices, ["XRP", "XRN"], ("model", "w", "l"))
     diode = devices["XMB"]
     resistors = {name: devices[name]["l"] for name in ("XRC", "XRG23", "XRB", "XRT")}
     caps = {"vcas": devices["XCC"], "vbq": devices["XCB"], "tgate": devices["XCT"]}
@@ -129,7 +131,6 @@ def draw(schematic=SCHEMATIC):
             raise ValueError(f"the {net} capacitor does not fill its rows of {CAP_FINGER} um fingers")
 
     d = dv.Drawing("ftd_stage")
-    tail_pitch = tail_l + 2 * dv.GATE_CONTACT_SPACE + dv.LICON
     pair_pitch = pair_l + 2 * dv.GATE_CONTACT_SPACE + dv.LICON
     units = tail_nf // 3
     half_units = units // 2
@@ -137,20 +138,20 @@ def draw(schematic=SCHEMATIC):
     half_length = row_length(tail_l, 2 * half_units + 2)
     diode_length = row_length(tail_l, 3)
     group_length = row_length(cascode_l, group)
-    bias_span = 2 * RESISTOR_PITCH + 0.35
+    series_span = 2 * RESISTOR_PITCH + 0.35
     mim_gap = 2.5
-    bias_x = mim_gap + coupling["w"] + 1.8
+    vcm_x = mim_gap + coupling["w"] + 1.8
 
     # widths
     stack_half = max(full_length / 2, half_length + GROUP_GAP + diode_length / 2,
                      len(CASCODE_ORDER) * (group_length + GROUP_GAP) / 2,
-                     bias_x + bias_span + 0.46) + MARGIN + 0.1
+                     vcm_x + series_span + 0.46) + MARGIN + 0.1
     column_left = stack_half + RING
     resistor_x = column_left + MARGIN + 0.6
-    lanes_x = {"vbq": resistor_x + 5.2, "mixed": resistor_x + 6.6}
+    # two met3 lanes up the column; the second carries tgate low down and vcas higher up
+    lanes_x = {"vbq": resistor_x + 5.2, "tgate": resistor_x + 6.6, "vcas": resistor_x + 6.6}
     column_right = resistor_x + 7.6
     caps_left = column_right + RING + MARGIN
-    cap_pitch = cap_l + 2 * dv.GATE_CONTACT_SPACE + dv.LICON
     caps_right = caps_left + max(row_length(cap_l, sum(row[1::2])) for row in CAP_ROWS) + MARGIN
 
     # tail rows: ABBA finger pairs on shared vss strips, the diode in the middle row
@@ -161,10 +162,11 @@ def draw(schematic=SCHEMATIC):
         return nets + ["vss"]
 
     rail_top = 2.6
-    tail_bottoms = [rail_top + 0.8]
-    tail_bottoms.append(tail_bottoms[0] + tail_w + 0.62 + 2 * MARGIN + RING + 0.62)
-    tail_bottoms.append(tail_bottoms[1] + tail_w + 0.62 + 2 * MARGIN + RING + 0.5)
-    tail_bars = [tail_bottoms[1] - 0.62 - MARGIN - RING, tail_bottoms[2] - 0.5 - MARGIN - RING]
+    # the middle row has the diode's head below it, the others only dummy heads
+    tail_bottoms = [rail_top + 0.3 + DUMMY_HEAD]
+    tail_bottoms.append(tail_bottoms[0] + tail_w + HEAD + 2 * MARGIN + RING + HEAD)
+    tail_bottoms.append(tail_bottoms[1] + tail_w + HEAD + 2 * MARGIN + RING + DUMMY_HEAD)
+    tail_bars = [tail_bottoms[1] - HEAD - MARGIN - RING, tail_bottoms[2] - DUMMY_HEAD - MARGIN - RING]
     tail_rows = []
     for k, y in enumerate(tail_bottoms):
         if k == 1:
@@ -179,12 +181,12 @@ def draw(schematic=SCHEMATIC):
             tail_rows.append([dv.nmos_row(d, -full_length / 2, y, tail_w, tail_l,
                                           [None] + ["tgate"] * (2 * units) + [None], tail_nets(units),
                                           sides={"tgate": "top"})])
-    tail_top = tail_bottoms[2] + tail_w + 0.62
+    tail_top = tail_bottoms[2] + tail_w + HEAD
 
     # doubler core: two rows, the second a half turn of the first moved three fingers
     # left, so that M1's fingers line up and both rows share one row of input heads
     core_bar = tail_top + MARGIN
-    y2 = core_bar + RING + MARGIN + 0.62 + FAR_LANE
+    y2 = core_bar + RING + MARGIN + HEAD + FAR_LANE
     y1 = y2 + pair_w + CHANNEL
     gates1 = [None] + ["in", "g23", "vbq", "g23"] * (pair_nf // 2) + [None]
     nets1 = ["sa", "sa"] + ["cn", "sb", "cp", "sa"] * (pair_nf // 2) + ["sa"]
@@ -199,7 +201,7 @@ def draw(schematic=SCHEMATIC):
     # cascodes: eight groups. They carry no dummy fingers, as a dummy tied to cn or cp
     # loads the cascode source by a whole finger's gate and costs some 12% of bandwidth.
     cascode_bar = row1.extent[3] + MARGIN
-    cascode_bottom = cascode_bar + RING + MARGIN + 0.62
+    cascode_bottom = cascode_bar + RING + MARGIN + HEAD
     groups = []
     for k, kind in enumerate(CASCODE_ORDER):
         source, drain = ("cn", "dn") if kind == "N" else ("cp", "dp")
@@ -245,6 +247,7 @@ def draw(schematic=SCHEMATIC):
     for low, high in dummies:
         d.box("poly", (-quad_half, low, quad_half, high))
     load_top = dummies[1][1]
+
     # vdd rail over the loads; met1 stays inside the stack's ring
     vdd_rail = (-stack_half, load_top + 0.45, resistor_x + 3.0, load_top + 4.45)
     inner_rail = (-stack_half + 0.5, vdd_rail[1], stack_half - 0.5, vdd_rail[3])
@@ -275,11 +278,11 @@ def draw(schematic=SCHEMATIC):
               for net, x in (("outn", -mim_gap - coupling["w"]), ("outp", mim_gap))}
 
     # vcm resistors outside the capacitors, three segments each, output end lowest
-    bias_y = mim_y + 0.3 + 2.08
-    bias_ends = {}
+    vcm_bottom = mim_y + 0.3 + 2.08
+    vcm_ends = {}
     for net, drawing, unmap in (("outn", d, lambda box: box), ("outp", dv.Reflected(d, "mirror"), dv.mirror)):
-        first, last = dv.res_high_po_series(drawing, -bias_x - 0.35, bias_y, bias["l"], 3, -RESISTOR_PITCH)
-        bias_ends[net] = (unmap(first), unmap(last))
+        first, last = dv.res_high_po_series(drawing, -vcm_x - 0.35, vcm_bottom, vcm_feed["l"], 3, -RESISTOR_PITCH)
+        vcm_ends[net] = (unmap(first), unmap(last))
     vcm_y = mim_y + coupling["l"] + 0.2 + 1.5
     top_inner = vcm_y + 0.9
 
@@ -401,7 +404,7 @@ def draw(schematic=SCHEMATIC):
         low = 0 if index == 0 else bars[index - 1] + RING
         high = top_inner if index == len(CAP_ROWS) - 1 else bars[index]
         heads_up = index == 0
-        y = high - MARGIN - 0.62 - CAP_FINGER if heads_up else low + MARGIN + 0.62
+        y = high - MARGIN - HEAD - CAP_FINGER if heads_up else low + MARGIN + HEAD
         gates = []
         for net, count in zip(runs[::2], runs[1::2]):
             gates += [net] * count
@@ -445,8 +448,15 @@ def draw(schematic=SCHEMATIC):
         return dv.via(d, (x - 0.2, y_low, x + 0.2, y_high), "met1", top)
 
     def lane(net, y_low, y_high):
-        x = lanes_x[net if net == "vbq" else "mixed"]
+        x = lanes_x[net]
         return d.box("met3", (x - 0.4, y_low - 0.4, x + 0.4, y_high + 0.4))
+
+    def cap_feed(net, pad):
+        y = middle(pad)[1]
+        d.box("met2", (lanes_x[net] - 0.4, y - 0.2, pad[0] + 0.6, y + 0.2))
+        dv.via(d, (pad[0], y - 0.2, pad[0] + 0.6, y + 0.2), "met1", "met2")
+        drop(lanes_x[net], y, "met2", "met3")
+        return y
 
     # g23 to its resistor on met3, over the vbq join
     g23_y = middle(row2.heads["g23"])[1]
@@ -465,67 +475,50 @@ def draw(schematic=SCHEMATIC):
     d.box("met2", (rg_last[0], top_y - 0.2, lanes_x["vbq"] + 0.4, top_y + 0.2))
     pad_via(rb_last, top_y - 0.2, top_y + 0.2)
     drop(lanes_x["vbq"], top_y, "met2", "met3")
-    vbq_levels = [vbq_y, top_y]
-    rows_vbq = dict(cap_heads["vbq"])
-    lowest = rows_vbq.pop(0)
-    above = rows_vbq[1]
+    # the lowest row's vbq run sits behind the tgate run, so it joins the row above
+    # across their shared bar instead of the lane
+    vbq_pads = dict(cap_heads["vbq"])
+    lowest, above = vbq_pads.pop(0), vbq_pads[1]
     jumper_x = lowest[0] + 1.0
     d.box("met2", (jumper_x, middle(lowest)[1] - 0.2, jumper_x + 0.6, middle(above)[1] + 0.2))
     for pad in (lowest, above):
         dv.via(d, (jumper_x, middle(pad)[1] - 0.2, jumper_x + 0.6, middle(pad)[1] + 0.2), "met1", "met2")
-    for pad in rows_vbq.values():
-        y = middle(pad)[1]
-        d.box("met2", (lanes_x["vbq"] - 0.4, y - 0.2, pad[0] + 0.6, y + 0.2))
-        dv.via(d, (pad[0], y - 0.2, pad[0] + 0.6, y + 0.2), "met1", "met2")
-        drop(lanes_x["vbq"], y, "met2", "met3")
-        vbq_levels.append(y)
+    vbq_levels = [vbq_y, top_y] + [cap_feed("vbq", pad) for pad in vbq_pads.values()]
     vbq_lane = lane("vbq", min(vbq_levels), max(vbq_levels))
 
     # vcas: cascode strap, filter resistor and its capacitor row
     vcas_y = middle(vcas_strap)[1]
     dv.via(d, (stack_half - 1.1, vcas_strap[1], stack_half - 0.3, vcas_strap[3]), "met1", "met2")
-    d.box("met2", (stack_half - 1.1, vcas_strap[1], lanes_x["mixed"] + 0.4, vcas_strap[3]))
-    drop(lanes_x["mixed"], vcas_y, "met2", "met3")
+    d.box("met2", (stack_half - 1.1, vcas_strap[1], lanes_x["vcas"] + 0.4, vcas_strap[3]))
+    drop(lanes_x["vcas"], vcas_y, "met2", "met3")
     rc_y = middle(rc_first)[1]
-    d.box("met2", (rc_first[0], rc_y - 0.2, lanes_x["mixed"] + 0.4, rc_y + 0.2))
+    d.box("met2", (rc_first[0], rc_y - 0.2, lanes_x["vcas"] + 0.4, rc_y + 0.2))
     pad_via(rc_first, rc_y - 0.2, rc_y + 0.2)
-    drop(lanes_x["mixed"], rc_y, "met2", "met3")
-    vcas_levels = [vcas_y, rc_y]
-    for _, pad in cap_heads["vcas"]:
-        y = middle(pad)[1]
-        d.box("met2", (lanes_x["mixed"] - 0.4, y - 0.2, pad[0] + 0.6, y + 0.2))
-        dv.via(d, (pad[0], y - 0.2, pad[0] + 0.6, y + 0.2), "met1", "met2")
-        drop(lanes_x["mixed"], y, "met2", "met3")
-        vcas_levels.append(y)
+    drop(lanes_x["vcas"], rc_y, "met2", "met3")
+    vcas_levels = [vcas_y, rc_y] + [cap_feed("vcas", pad) for _, pad in cap_heads["vcas"]]
     lane("vcas", min(vcas_levels), max(vcas_levels))
     pad_via(rc_last, vdd_rail[1], rc_last[3])
 
     # tail gates: riser, filter resistor and capacitor run
     tgate_y = middle(tgate_pads[1])[1]
-    d.box("met2", (tgate_x - 0.4, tgate_y - 0.2, lanes_x["mixed"] + 0.4, tgate_y + 0.2))
-    drop(lanes_x["mixed"], tgate_y, "met2", "met3")
+    d.box("met2", (tgate_x - 0.4, tgate_y - 0.2, lanes_x["tgate"] + 0.4, tgate_y + 0.2))
+    drop(lanes_x["tgate"], tgate_y, "met2", "met3")
     rt_y = rt_last[1] + 0.4
-    d.box("met2", (rt_last[0], rt_y - 0.2, lanes_x["mixed"] + 0.4, rt_y + 0.2))
+    d.box("met2", (rt_last[0], rt_y - 0.2, lanes_x["tgate"] + 0.4, rt_y + 0.2))
     pad_via(rt_last, rt_y - 0.2, rt_y + 0.2)
-    drop(lanes_x["mixed"], rt_y, "met2", "met3")
-    tgate_levels = [tgate_y, rt_y]
-    for _, pad in cap_heads["tgate"]:
-        y = middle(pad)[1]
-        d.box("met2", (lanes_x["mixed"] - 0.4, y - 0.2, pad[0] + 0.6, y + 0.2))
-        dv.via(d, (pad[0], y - 0.2, pad[0] + 0.6, y + 0.2), "met1", "met2")
-        drop(lanes_x["mixed"], y, "met2", "met3")
-        tgate_levels.append(y)
+    drop(lanes_x["tgate"], rt_y, "met2", "met3")
+    tgate_levels = [tgate_y, rt_y] + [cap_feed("tgate", pad) for _, pad in cap_heads["tgate"]]
     lane("tgate", min(tgate_levels), max(tgate_levels))
 
     # ibias: diode line to the filter resistor
     ibias_y = middle(ibias_line)[1]
     dv.via(d, (stack_half - 1.1, ibias_line[1], stack_half - 0.3, ibias_line[3]), "met1", "met2")
-    ibias_wire = d.box("met2", (stack_half - 1.1, ibias_line[1], rt_first[2] + 0.2, ibias_line[3]))
+    d.box("met2", (stack_half - 1.1, ibias_line[1], rt_first[2] + 0.2, ibias_line[3]))
     d.box("met2", (rt_first[0] - 0.2, rt_first[1], rt_first[2] + 0.2, ibias_line[3]))
     pad_via(rt_first, rt_first[1], rt_first[1] + 0.6)
 
     # outputs: capacitor top plates to the vcm resistors on met4
-    for net, (first, last) in bias_ends.items():
+    for net, (first, last) in vcm_ends.items():
         sign = -1 if net == "outn" else 1
         stack_box = (first[0] - 0.2, first[1], first[2] + 0.2, first[1] + 1.2)
         dv.via(d, stack_box, "met1", "met4")
@@ -534,8 +527,8 @@ def draw(schematic=SCHEMATIC):
         d.box("met4", (min(stack_box[0], inside), stack_box[1], max(stack_box[2], inside), stack_box[3]))
 
     # vcm line over the capacitors
-    vcm_line = d.box("met2", (-bias_x - bias_span, vcm_y - 0.3, bias_x + bias_span, vcm_y + 0.3))
-    for net, (first, last) in bias_ends.items():
+    d.box("met2", (-vcm_x - series_span, vcm_y - 0.3, vcm_x + series_span, vcm_y + 0.3))
+    for first, last in vcm_ends.values():
         d.box("met1", (last[0], last[1], last[2], vcm_y + 0.3))
         pad_via(last, vcm_y - 0.3, vcm_y + 0.3)
 
