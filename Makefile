@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 LAYOUTS := $(filter-out layout/devices.py,$(wildcard layout/*.py))
 GDS := $(patsubst layout/%.py,build/gds/%.gds,$(LAYOUTS))
 
-.PHONY: all characterise crossings rtl gds logic-test unit-test signoff test clean
+.PHONY: all characterise crossings rtl gds plots logic-test unit-test signoff test clean
 
 all: characterise
 
@@ -50,6 +50,12 @@ gds: $(GDS)
 build/gds/%.gds: layout/%.py layout/devices.py cells/%.spice
 	@mkdir -p build/gds
 	$(PYTHON_EXE) $< $@
+
+# Pictures of the drawn blocks for the docs, outside CI
+plots: $(patsubst build/gds/%.gds,doc/%_layout.png,$(GDS))
+
+doc/%_layout.png: build/gds/%.gds scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py $< $@
 
 build/rtl/readout_ctrl.vvp: rtl/readout_ctrl.sv
 	@mkdir -p build/rtl

@@ -195,6 +195,150 @@ Found in simulation
        ready rises 256 clocks after en.
      - Wake row and its open-drain current guard, 0.01 nA. Fixed.
 
+Review of the first whole-circuit landing
+-----------------------------------------
+
+The landed tree was read as netlists and run again at tt, slow_hot and four
+crossings, and the revised plan was then reviewed once more. The cases are
+numbered on from DR10, and DR6 was revised. Status is from the schematic and
+extracted runs named in the README, unless a bench is named here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - DR6 revised
+     - A 10% window on the detector current is tighter than any untrimmed
+       reference, and it hid gain, noise, compression and link at three
+       corners.
+     - high
+     - The window is replaced by DR11 and DR12. The supply-current guard
+       stays.
+     - Every signal row has a figure at every corner. Done.
+   * - DR11
+     - ib_det copied the constant-gm current, 3.55 to 6.82 uA against the
+       bench detector's isat of 6.25 uA, so the current-driven mode left
+       triode at two crossings.
+     - high
+     - ib_det is a sixteenth of the Vgs/R current, 3.07 uA at tt, and the
+       design window is 0.3 <= Id/Isat <= 0.85 at a gate bias of 0.4 V.
+     - Rows detector_ratio, detector_ratio_mismatch and
+       detector_ratio_crossing. 0.38 to 0.60 over corners and crossings,
+       0.47 to 0.53 over 20 samples. Met.
+   * - DR12
+     - Signal rows withheld by a guard that they do not depend on.
+     - high
+     - ac, noise, compression and power print whenever the supply current
+       is above half its 22 mA design value. Only link, wake and the ratio
+       rows use the ratio window.
+     - Every signal row judged at all four corners. Done.
+   * - DR13
+     - The link was judged at the swing that the design current gives, 0.93
+       to 4 mVpp at the detector.
+     - medium
+     - The incident amplitude follows the sensed current, so the detector
+       swings 2 mVpp in either mode. The bit checker measures that swing in
+       each window and gives no figure if it is more than 5% off.
+     - Link and wake rows, with the swing printed. Met.
+   * - DR14
+     - Noise missed (3.82 nV/rtHz at tt, 4.65 at ff, 85 C, 1.71 V, low
+       resistors) with a lever left untried.
+     - high
+     - Low-threshold doubler devices (W 216, 20% more tail current, RL 102
+       ohm), 33 pF on vbq behind 7.4 kohm, low-threshold gain-stage pairs.
+       The figure rests on the kit's flicker fit for nfet_01v8_lvt.
+     - Noise row and noise_crossing. 2.73 nV/rtHz at tt, 3.40 at the worst
+       crossing. Met.
+   * - DR15
+     - The fast-hot-low-supply crossing and passives against fast
+       transistors were never run.
+     - high
+     - Four crossings in signoff/crossings.toml, and each block's own bench
+       run there by make crossings.
+     - Crossing rows, and doc/crossings.rst. Done.
+   * - DR16
+     - Gain-stage tails 75 to 95 mV and buffer sinks 45 mV above their limits
+       at ss, 85 C, 1.71 V, low resistors.
+     - medium
+     - Low-threshold pairs and followers, tail mirrors at half the current
+       density.
+     - op1db_crossing row. Tails 263 to 272 mV, sinks 326 mV above Vdsat.
+       Met.
+   * - DR17
+     - MIM bottom plates and resistor area capacitance not simulated.
+     - medium
+     - 10 fF on det for the 1.5 pF MIM's bottom plate. The drawn blocks
+       bring theirs from extraction. sf_buffer has no passives, and the
+       10 kohm's area is under 1 fF.
+     - Bandwidth row, extracted. Done.
+   * - DR18
+     - The bench detector's open-drain responsivity grew without bound below
+       threshold, and isat did not follow the gate bias.
+     - medium-low
+     - Responsivity is d ln(gch)/dVg of the softplus channel, and isat
+       follows vov^2.
+     - tests/test_detector.py at gate biases of 0.2, 0.4 and 0.8 V. Passes.
+   * - DR19
+     - The bandwidth was taken at the last crossing of the -3 dB level.
+     - low
+     - The first fall after 100 MHz.
+     - Bandwidth row. Done.
+   * - DR20
+     - The supply reached the input gate through the cascode gates, about
+       26 dB of rejection at 100 MHz.
+     - high
+     - Cascode gates on a filtered node (vcas) and the detector current
+       source's drain decoupled (T1 and the failure notes).
+     - Rows supply_rejection and supply_rejection_crossing. 47.8 to 52.3 dB.
+       Met.
+   * - DR21
+     - With en low the NMOS mirror gates floated, 1.7 uA at tt 2 us after
+       en fell.
+     - medium
+     - bias_gen pulls every mirror input and the detector reference to its
+       rail while en is low.
+     - powerdown row at every corner. 0.007 to 0.026 uA. Met.
+   * - DR22
+     - A replica of the detector FET cannot be judged against the bench
+       detector.
+     - high
+     - The reference option was taken. A replica belongs to the gate-bias
+       DAC.
+     - detector_ratio rows. Done.
+   * - DR23
+     - A fixed current holds the current-driven mode only over a band of
+       gate bias.
+     - medium
+     - The datasheet states the band. With the highest current of the
+       corners and samples, Id/Isat stays at or below 0.85 from 0.382 V up.
+       The whole window holds from 0.382 to 0.414 V.
+     - tests/test_detector.py, and the README. Done.
+   * - DR24
+     - More doubler current with a ground-referenced cascode gate left no
+       headroom at 1.71 V and 85 C.
+     - high
+     - RL scaled with the current (load drop 0.604 V there), regular
+       cascodes at L 0.2 with their gates on vcas, which sits at vdd.
+     - Op bench at the crossings. M1 to M4 205 mV and cascodes 224 mV
+       above Vdsat at the worst crossing. Done.
+   * - DR25
+     - A larger vbq capacitor on the same resistor slowed start-up and broke
+       the wake guard.
+     - high
+     - vbq's time constant held at 0.245 us with 7.4 kohm.
+     - startup and wake rows. Start-up 0.79 to 1.11 us, open-drain current
+       0.012 nA. Met.
+   * - DR26
+     - Noise at ff, 85 C, 1.71 V, low resistors at the limit.
+     - high
+     - Low-threshold gain-stage pairs, judged at that crossing.
+     - noise_crossing row. 3.39 nV/rtHz. Met.
+
 Changed plan under review
 -------------------------
 
