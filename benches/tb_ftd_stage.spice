@@ -89,7 +89,7 @@ if biased
   let network = db(v(gate))
   let core = db(v(x2.dp)-v(x2.dn))-db(v(gate))
   let couple = db(v(outp)-v(outn))-db(v(x2.dp)-v(x2.dn))
-  let cin = imag(i(vin))/(2*pi*frequency)*1e15
+  let cin = imag(i(vin)/v(gate))/(2*pi*frequency)*1e15
   let gain_db = -99
   let bw_ghz = 0
   meas ac gain_db find gain at=1e8

@@ -279,3 +279,14 @@ followed about half the supply ripple at 100 MHz through the source's junction
 and overlap capacitance, and the steering cascode passed it to det as signal
 current. About 1 pF of NMOS gate capacitance from mid to vss gives 48 to 50 dB,
 and the current still settles in under 5 ns after an en_idet edge.
+
+Doubler loads shorted at their midpoints after a primitive changed
+------------------------------------------------------------------
+
+The doubler and the gain stage share layout/devices.py. When the gain stage's
+resistor primitive went from two to four contact rows at each end by default,
+the doubler's load quad, drawn with the default, grew heads that joined the
+midpoints of its two loads. Each output then saw half its load differentially,
+and the whole chain lost 6 dB (28.5 dB against 34.4 dB at tt, ac bench with the
+drawn blocks extracted). LVS of ftd_stage reports it as an unmatched net with
+three resistor ends. The doubler's script now names its two contact rows.

@@ -223,7 +223,7 @@ def draw(schematic=SCHEMATIC):
     for row, y in zip(("bottom", "top"), rows_y):
         for side in (-1, 1):
             x0 = LOAD_GAP / 2 + 0.71 if side > 0 else -LOAD_GAP / 2 - 0.71 - half
-            left, right = (dv.transpose(pad) for pad in dv.res_generic_po(across, y, x0, load["w"], half))
+            left, right = (dv.transpose(pad) for pad in dv.res_generic_po(across, y, x0, load["w"], half, rows=2))
             load_pads[row, side] = {"inner": left if side > 0 else right, "outer": right if side > 0 else left}
     load_top = rows_y[1] + load["w"]
 
