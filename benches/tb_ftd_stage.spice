@@ -9,7 +9,7 @@ rch src det 300 noisy=0
 
 * bias_gen outputs
 iftd vdd ibf {50u*iscale}
-idet ibd 0 {5u*iscale}
+idet ibd 0 {3.07u*iscale}
 vcm vcm 0 {vdd-0.3}
 ven en 0 {vdd}
 
