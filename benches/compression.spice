@@ -17,7 +17,7 @@ vlevel level 0 pwl(0 1m {first} 1m
 + {first + 13 * step} {1m * growth ** 13})
 bstim stim 0 v = {det_incident(2, vgdet, idet_nom)} * v(level) * sin(2 * pi * 200e6 * (time - {first}))
 
-.tran 10p {first + 14 * step} 0 20p
+.tran 10p {first + 14 * step} 0 50p
 
 .control
 save outp outn voc ratio vdd i(vdd) i(v.xdetector.vsense)

@@ -21,7 +21,7 @@ save outp outn voc ratio vdd i(vdd)
 let tcount = burst + 254n
 let tend = burst + 381n
 let tstop = tend + 4n
-tran 10p $&tstop 0 20p
+tran 10p $&tstop 0 50p
 let vout = v(outp) - v(outn)
 meas tran idet_ratio avg v(ratio) from=$&burst to=$&tend
 meas tran isupply avg i(vdd) from=$&burst to=$&tend

@@ -50,7 +50,9 @@ let open_to = burst1 + 381n
 let driven_from = burst2 + 254n
 let driven_to = burst2 + 381n
 let tstop = driven_to + 8n
-tran 20p $&tstop 0 50p
+* A 500 ps step limit gives the same figures as 100 ps on the schematics at a
+* fifth of the time, which the extracted blocks need
+tran 20p $&tstop 0 500p
 let vout = v(outp) - v(outn)
 let vready = v(ready)
 * The open-drain current is averaged over the counted open-drain bits, where
