@@ -16,8 +16,9 @@ XM4 cp vbq sb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=216 nf=54 ad=31.32 as=32.
 * Their gds at the hot crossings is 40 to 60% below that of the former lvt cascodes, and so
 * is the supply ripple that the loads push through to the sources and on to the input gate
 * through M1's Cgd.
-XMCN dn vcas cn vss sky130_fd_pr__nfet_01v8 L=0.2 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
-XMCP dp vcas cp vss sky130_fd_pr__nfet_01v8 L=0.2 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+* 12.5 um fingers, because every finger is a device in the extracted netlist
+XMCN dn vcas cn vss sky130_fd_pr__nfet_01v8 L=0.2 W=200 nf=16 ad=29 as=32.625 pd=204.64 ps=230.22
+XMCP dp vcas cp vss sky130_fd_pr__nfet_01v8 L=0.2 W=200 nf=16 ad=29 as=32.625 pd=204.64 ps=230.22
 
 * cascode gate filter
 * vcas draws no DC current, so it sits at vdd and keeps the headroom of gates tied to vdd.
@@ -25,7 +26,9 @@ XMCP dp vcas cp vss sky130_fd_pr__nfet_01v8 L=0.2 W=200 nf=40 ad=29 as=30.45 pd=
 * is about 20 times the cascodes' own gate capacitance, so their Cgd to the rippling loads
 * moves vcas by about 1% at 100 MHz.
 XRC vdd vcas vss sky130_fd_pr__res_high_po w=0.35 l=45
-XCC vss vcas vss vss sky130_fd_pr__nfet_01v8 L=1 W=1400 nf=70 ad=203 as=208.8 pd=1420.3 ps=1460.88
+* 28 um fingers, the tallest that LU.2 allows with a tap bar at both ends of the row, as
+* every finger is a device in the extracted netlist
+XCC vss vcas vss vss sky130_fd_pr__nfet_01v8 L=1 W=1400 nf=50 ad=203 as=211.12 pd=1414.5 ps=1471.08
 
 * loads, about 102 ohm, 134 um^2 each for matching
 * Each load carries a whole tail. RL scales with the tail current, so the load drop at ss,
@@ -34,18 +37,20 @@ XRLN vdd dn sky130_fd_pr__res_generic_po w=8 l=16.8
 XRLP vdd dp sky130_fd_pr__res_generic_po w=8 l=16.8
 
 * tails from the 50 uA diode
-* 120 fingers against one, same finger width, about 5.4 mA at the tails' 0.3 V
+* 48 fingers of 12 um against one of 5 um, about 5.4 mA at the tails' 0.3 V. The fingers
+* are wide because every finger is a device in the extracted netlist; they carry some 5%
+* more current per um than the diode's, so W is 576 rather than 600.
 XMB ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMTA sa tgate vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=600 nf=120 ad=87 as=88.45 pd=634.8 ps=645.38
-XMTB sb tgate vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=600 nf=120 ad=87 as=88.45 pd=634.8 ps=645.38
+XMTA sa tgate vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=576 nf=48 ad=83.52 as=87 pd=589.92 ps=614.5
+XMTB sb tgate vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=576 nf=48 ad=83.52 as=87 pd=589.92 ps=614.5
 
 * tail gate filter
 * The diode's noise reaches the output through the unequal gate impedances of the two pairs,
 * so the tail gates sit behind about 3 MHz of RC.
 * 20 kohm
 XRT ibias tgate vss sky130_fd_pr__res_high_po w=0.35 l=19.56
-* about 2.5 pF of gate area
-XCT vss tgate vss vss sky130_fd_pr__nfet_01v8 L=1 W=300 nf=16 ad=43.5 as=48.94 pd=304.64 ps=342.72
+* about 2.6 pF of gate area, 11 fingers of 28 um
+XCT vss tgate vss vss sky130_fd_pr__nfet_01v8 L=1 W=308 nf=11 ad=48.72 as=48.72 pd=339.48 ps=339.48
 
 * g23 bias, about 50 kohm
 XRG23 vbq g23 vss sky130_fd_pr__res_high_po w=0.35 l=50.37
@@ -55,7 +60,8 @@ XRG23 vbq g23 vss sky130_fd_pr__res_high_po w=0.35 l=50.37
 * capacitor takes vbq's own impedance at 100 MHz below 50 ohm.
 XRB vb vbq vss sky130_fd_pr__res_high_po w=0.35 l=6.5
 * L 1 um keeps the channel resistance, and its noise, low at 100 MHz
-XCB vss vbq vss vss sky130_fd_pr__nfet_01v8 L=1 W=4200 nf=210 ad=609 as=611.9 pd=4260.9 ps=4271.48
+* 28 um fingers, as XCC's
+XCB vss vbq vss vss sky130_fd_pr__nfet_01v8 L=1 W=4200 nf=150 ad=609 as=617.12 pd=4243.5 ps=4300.08
 
 * output coupling to the gain chain
 * 1 pF each, bottom plate on the doubler side

@@ -17,7 +17,8 @@ XR2 vdd outp sky130_fd_pr__res_generic_po w=5 l=24.6
 * Tail mirror
 * one 8 um finger at 6.25 uA/um, ibias pin near 0.76 V
 XM3 ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 50 units for 2.5 mA. The constant-gm current rises about 1.4 times at ss, 85 C, 1.71 V with
-* low resistors, and this low current density keeps vdsat at 0.19 V and 0.26 V of margin there.
-XM4 tail ibias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=400 nf=50 ad=58 as=60.32 pd=414.5 ps=431.08
+* 50 diode widths for 2.5 mA. The constant-gm current rises about 1.4 times at ss, 85 C, 1.71 V
+* with low resistors, and this low current density keeps vdsat at 0.19 V and 0.26 V of margin there.
+* 20 um fingers, because every finger is a device in the extracted netlist
+XM4 tail ibias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=400 nf=20 ad=58 as=63.8 pd=405.8 ps=446.38
 .ends gain_stage

@@ -19,8 +19,10 @@ FAR_LANE = 0.6
 RISER = 1.4
 SLOT = 2.1
 RESISTOR_PITCH = 1.2
-CAP_FINGER = 20.0
-CAP_ROWS = (("vbq", 75), ("vcas", 70), ("vbq", 75), ("tgate", 15, "vbq", 60))
+CAP_FINGER = 28.0
+CAP_ROWS = (("vbq", 54), ("vcas", 50), ("vbq", 54), ("tgate", 11, "vbq", 42))
+# Magic's LU.2: every N diffusion within 15 um of a p-tap
+TAP_REACH = 15.0
 
 # Riser slots over the doubler core, (side, k) at side * (SLOT/2 + k SLOT). cp takes
 # the mirror image of cn's slots, so that the two outputs see the same wiring.
@@ -78,12 +80,12 @@ def stack_bands(y, heights):
 
 
 def band(d, rows, net, span, reach=()):
-    """A met2 band over every strip of net in rows, joined to each through via1, and
-    stretched over the x positions in reach."""
+    """A met2 band over every strip of net in rows that spans it, joined to each through
+    via1, and stretched over the x positions in reach."""
     xs = list(reach)
     for row in rows:
         for strip, strip_net in zip(row.strips, row.nets):
-            if strip_net == net:
+            if strip_net == net and strip[1] <= span[0] and span[1] <= strip[3]:
                 dv.via(d, (strip[0], span[0], strip[2], span[1]), "met1", "met2")
                 xs += [strip[0], strip[2]]
     return d.box("met2", (min(xs), span[0], max(xs), span[1]))
@@ -120,10 +122,11 @@ def draw(schematic=SCHEMATIC):
     if cascode_nf % 4 or group % 2:
         raise ValueError("each cascode is drawn as four groups of an even finger count")
     tail_w, tail_l, tail_nf = tail["w"] / tail["nf"], tail["l"], int(tail["nf"])
-    if tail_nf % 12 or (tail_nf // 12) % 2:
+    if tail_nf % 24:
         raise ValueError("each tail is drawn as ABBA finger pairs in three rows, the middle one halved")
-    if diode["nf"] != 1 or diode["l"] != tail_l or abs(diode["w"] - tail_w) > 1e-9:
-        raise ValueError("the tail diode is drawn as one finger of the tails' size")
+    if diode["nf"] != 1 or diode["l"] != tail_l or diode["w"] > tail_w:
+        raise ValueError("the tail diode is drawn as one finger of the tails' length, no wider than theirs")
+    diode_w = diode["w"]
     cap_l = caps["vbq"]["l"]
     for net, cap in caps.items():
         fingers = sum(n for row in CAP_ROWS for g, n in zip(row[::2], row[1::2]) if g == net)
@@ -174,7 +177,7 @@ def draw(schematic=SCHEMATIC):
             pieces = [dv.nmos_row(d, x0, y, tail_w, tail_l, [None] + ["tgate"] * (2 * half_units) + [None],
                                   tail_nets(half_units), sides={"tgate": "top"})
                       for x0 in (-gap - half_length, gap)]
-            pieces.append(dv.nmos_row(d, -diode_length / 2, y, tail_w, tail_l, [None, "ibias", None],
+            pieces.append(dv.nmos_row(d, -diode_length / 2, y, diode_w, tail_l, [None, "ibias", None],
                                       ["vss", "vss", "ibias", "ibias"], sides={"ibias": "bottom"}))
             tail_rows.append(pieces)
         else:
@@ -286,6 +289,20 @@ def draw(schematic=SCHEMATIC):
     vcm_y = mim_y + coupling["l"] + 0.2 + 1.5
     top_inner = vcm_y + 0.9
 
+    # riser positions, which the narrower tail and cascode bands stretch to reach
+    riser_xs = {"cn": [], "cp": [], "sa": [], "sb": [], "vss": []}
+    for side, k in CN_SLOTS:
+        riser_xs["cn"].append(side * slot_x(1, k))
+        riser_xs["cp"].append(-side * slot_x(1, k))
+    for net, slots in SOURCE_SLOTS.items():
+        riser_xs[net] += [slot_x(side, k) for k in slots for side in (-1, 1)]
+    riser_xs["vss"] = [slot_x(side, k) for k in VSS_SLOTS for side in (-1, 1)]
+    riser_reach = {net: [x + sign * RISER / 2 for x in xs for sign in (-1, 1)] for net, xs in riser_xs.items()}
+    load_risers = {}
+    for net, side in (("dn", 1), ("dp", -1)):
+        pad = load_pads["bottom", side]["outer"]
+        load_risers[net] = (pad[0], pad[0] + JUMPER) if side > 0 else (pad[2] - JUMPER, pad[2])
+
     # core bands: sa, which follows the input most closely, widest and next to the channel
     narrow = 0.4
     wide = pair_w - 0.6 - 3 * 0.35 - 3 * narrow
@@ -302,7 +319,7 @@ def draw(schematic=SCHEMATIC):
         spans = stack_bands(y, [(net, tail_band_height) for net in ("vss", "sa", "sb", "vss")])
         for net, net_spans in spans.items():
             for span in net_spans:
-                tail_bands.setdefault(net, []).append(band(d, tail_rows[k], net, span))
+                tail_bands.setdefault(net, []).append(band(d, tail_rows[k], net, span, riser_reach[net]))
     mim_riser_x = plates["outn"][0] + 0.6
     cascode_bands = {}
     # cascode bands: the two drains kept apart, as their coupling counts twice, and tall
@@ -311,29 +328,28 @@ def draw(schematic=SCHEMATIC):
     top_band = cascode_bottom + cascode_w - 0.3
     spans["dn"] = [(top_band - 0.64, top_band)]
     for net, net_spans in spans.items():
-        reach = {"dn": (mim_riser_x - 0.5,), "dp": (-mim_riser_x + 0.5,)}.get(net, ())
+        reach = {"dn": (mim_riser_x - 0.5,) + load_risers["dn"], "dp": (-mim_riser_x + 0.5,) + load_risers["dp"],
+                 "cn": riser_reach["cn"], "cp": riser_reach["cp"]}[net]
         cascode_bands[net] = [band(d, groups, net, span, reach) for span in net_spans]
 
     # risers: drains up to the cascodes, sources down to the tails, vss down to the rail
-    for side, k in CN_SLOTS:
-        for net, sign in (("cn", side), ("cp", -side)):
-            lands = spans_of(core_bands[net]) + spans_of(cascode_bands[net])
-            riser(d, sign * slot_x(1, k), min(l[0] for l in lands), max(l[1] for l in lands), lands)
-    for net, slots in SOURCE_SLOTS.items():
-        for k in slots:
-            for side in (-1, 1):
-                lands = spans_of(core_bands[net]) + spans_of(tail_bands[net])
-                riser(d, slot_x(side, k), min(l[0] for l in lands), max(l[1] for l in lands), lands)
+    for net in ("cn", "cp"):
+        lands = spans_of(core_bands[net]) + spans_of(cascode_bands[net])
+        for x in riser_xs[net]:
+            riser(d, x, min(l[0] for l in lands), max(l[1] for l in lands), lands)
+    for net in SOURCE_SLOTS:
+        lands = spans_of(core_bands[net]) + spans_of(tail_bands[net])
+        for x in riser_xs[net]:
+            riser(d, x, min(l[0] for l in lands), max(l[1] for l in lands), lands)
     vss_rail = (-stack_half - RING, -RING, stack_half + RING, rail_top)
-    for k in VSS_SLOTS:
-        for side in (-1, 1):
-            lands = spans_of(tail_bands["vss"])
-            riser(d, slot_x(side, k), vss_rail[1], max(l[1] for l in lands), lands)
+    lands = spans_of(tail_bands["vss"])
+    for x in riser_xs["vss"]:
+        riser(d, x, vss_rail[1], max(l[1] for l in lands), lands)
 
     # loads down into the cascode drains, drains up into the capacitors' bottom plates
     for net, side in (("dn", 1), ("dp", -1)):
         pad = load_pads["bottom", side]["outer"]
-        x_low, x_high = (pad[0], pad[0] + JUMPER) if side > 0 else (pad[2] - JUMPER, pad[2])
+        x_low, x_high = load_risers[net]
         landing = dv.via(d, (x_low, pad[1], x_high, pad[1] + JUMPER), "met1", "met3")
         lands = spans_of(cascode_bands[net])
         riser(d, (x_low + x_high) / 2, lands[0][0], landing[3], lands, width=JUMPER)
@@ -393,16 +409,23 @@ def draw(schematic=SCHEMATIC):
     if rc_first[1] < rg_last[3] + 1.4:
         raise ValueError("the cascode-gate filter runs into the g23 resistor")
 
-    # capacitor rows, heads towards the bars that they share
-    bars = []
-    row_height = (top_inner - RING * (len(CAP_ROWS) - 1)) / len(CAP_ROWS)
-    for k in range(1, len(CAP_ROWS)):
-        bars.append(k * row_height + (k - 1) * RING)
+    # capacitor rows from the bottom, heads towards the bars that they share, and a tap
+    # bar along both ends of every row for LU.2. Any height that the stack leaves over
+    # goes above the top row's bar.
+    row_height = CAP_FINGER + HEAD + 2 * MARGIN
+    if row_height > 2 * TAP_REACH:
+        raise ValueError(f"capacitor fingers of {CAP_FINGER} um leave their middles beyond LU.2's reach")
+    bars = [k * (row_height + RING) + row_height for k in range(len(CAP_ROWS))]
+    spare = top_inner - bars[-1]
+    if abs(spare) < dv.EPSILON:
+        bars.pop()
+    elif spare < RING + 1.0:
+        raise ValueError(f"the capacitor rows do not fit the stack's height ({spare:.2f} um over)")
     cap_heads = {}
     for k, runs in enumerate(CAP_ROWS):
         index = len(CAP_ROWS) - 1 - k
         low = 0 if index == 0 else bars[index - 1] + RING
-        high = top_inner if index == len(CAP_ROWS) - 1 else bars[index]
+        high = low + row_height
         heads_up = index == 0
         y = high - MARGIN - HEAD - CAP_FINGER if heads_up else low + MARGIN + HEAD
         gates = []
@@ -499,8 +522,9 @@ def draw(schematic=SCHEMATIC):
     lane("vcas", min(vcas_levels), max(vcas_levels))
     pad_via(rc_last, vdd_rail[1], rc_last[3])
 
-    # tail gates: riser, filter resistor and capacitor run
-    tgate_y = middle(tgate_pads[1])[1]
+    # tail gates: riser, filter resistor and capacitor run. The top row's strap leaves
+    # the column's met2 clear of the ibias line and of the vbq feed into the capacitors.
+    tgate_y = middle(tgate_pads[-1])[1]
     d.box("met2", (tgate_x - 0.4, tgate_y - 0.2, lanes_x["tgate"] + 0.4, tgate_y + 0.2))
     drop(lanes_x["tgate"], tgate_y, "met2", "met3")
     rt_y = rt_last[1] + 0.4

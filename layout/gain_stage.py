@@ -10,6 +10,7 @@ OUTPUT = os.path.join(ROOT, "build", "gds", "gain_stage.gds")
 
 RING = 0.34
 MARGIN = 0.45
+HEAD = 0.62
 
 
 def split_rows(fingers, rows):
@@ -28,6 +29,14 @@ def bands(y, w, names):
             for i, name in enumerate(names)}
 
 
+def centred_bands(y, w, middle):
+    """vss, tail and vss2 bands over a tail row of width w, the tail band centred on
+    middle as far as the row allows."""
+    height = (w - 0.6 - 2 * 0.35) / 3
+    low = min(max(middle - height / 2, y + 0.3 + 0.37 + 0.35), y + w - 0.3 - 0.37 - 0.35 - height)
+    return {"vss": (y + 0.3, low - 0.35), "tail": (low, low + height), "vss2": (low + height + 0.35, y + w - 0.3)}
+
+
 def draw(schematic=SCHEMATIC):
     devices = dv.read_sizes(schematic)
     m1, m2, m3, m4 = (devices[k] for k in ("XM1", "XM2", "XM3", "XM4"))
@@ -36,12 +45,13 @@ def draw(schematic=SCHEMATIC):
         raise ValueError("the input devices differ")
     if (load["w"], load["l"]) != (other_load["w"], other_load["l"]):
         raise ValueError("the loads differ")
-    if m3["nf"] != 1 or m3["l"] != m4["l"] or abs(m4["w"] / m4["nf"] - m3["w"]) > 1e-9:
-        raise ValueError("the tail mirror is drawn as one diode finger against fingers of its width")
+    if m3["nf"] != 1 or m3["l"] != m4["l"] or m3["w"] > m4["w"] / m4["nf"]:
+        raise ValueError("the tail mirror is drawn as one diode finger of its length, no wider than its fingers")
 
     d = dv.Drawing("gain_stage")
     pair_l, pair_w, pair_nf = m1["l"], m1["w"] / m1["nf"], int(m1["nf"])
-    mirror_l, mirror_w, tail_nf = m3["l"], m3["w"], int(m4["nf"])
+    mirror_l, mirror_w = m3["l"], m3["w"]
+    tail_w, tail_nf = m4["w"] / m4["nf"], int(m4["nf"])
     if pair_nf % 4:
         raise ValueError("the pair is drawn ABBA in drain-sharing finger pairs, so nf must be a multiple of 4")
     if tail_nf % 2:
@@ -79,21 +89,27 @@ def draw(schematic=SCHEMATIC):
         side_inner = center + RING + 1.0 + MARGIN
         half = max(side_inner + side_length + 0.8, quad_half + 1.0)
 
-        # from the top: level with the pair, ..., level with the diode; gates up, dummies down
-        row_bottom = [MARGIN + 0.5]
+        # from the top: level with the pair, ..., level with the diode's bottom; gates down,
+        # so that the lowest rows' heads and the diode's share one ibias level
+        row_bottom = [MARGIN + HEAD]
         for _ in side_rows[1:]:
-            row_bottom.insert(0, row_bottom[0] + mirror_w + 1.4)
-        diode_top = row_bottom[-1] + mirror_w + 0.62
-        lowest_pair = diode_top + MARGIN + RING + MARGIN + 0.62
-        lift = max(0, lowest_pair - (row_bottom[0] + mirror_w / 2 - pair_w / 2))
-        row_bottom[0] += lift
-        pair_bottom = row_bottom[0] + mirror_w / 2 - pair_w / 2
-        band_top = max(row_bottom[0] + mirror_w, pair_bottom + pair_w) + 0.62 + MARGIN
+            row_bottom.insert(0, row_bottom[0] + tail_w + 1.4)
+        diode_top = row_bottom[-1] + mirror_w + HEAD
+        lowest_pair = diode_top + MARGIN + RING + MARGIN + HEAD
+        level = row_bottom[0] + tail_w / 2 - pair_w / 2
+        if count > 1:
+            row_bottom[0] += max(0, lowest_pair - level)
+            pair_bottom = row_bottom[0] + tail_w / 2 - pair_w / 2
+        else:
+            pair_bottom = max(lowest_pair, level)
+        band_top = max(row_bottom[0] + tail_w, pair_bottom + pair_w) + HEAD + MARGIN
         area = 2 * half * (band_top + quad_height)
         return area, side_rows, side_inner + side_length / 2, half, row_bottom, pair_bottom, band_top
 
-    _, side_rows, side_center, half, row_bottom, pair_bottom, band_top = min(floorplan(n) for n in (2, 3))
-    split_y = pair_bottom - 0.62 - MARGIN - RING
+    # Rows of fewer than five fingers leave the tail and ibias risers no room apart.
+    counts = [n for n in (1, 2, 3) if tail_nf // 2 >= 5 * n]
+    _, side_rows, side_center, half, row_bottom, pair_bottom, band_top = min(floorplan(n) for n in counts)
+    split_y = pair_bottom - HEAD - MARGIN - RING
 
     # input pair
     pair = dv.nmos_row(d, -pair_length / 2, pair_bottom, pair_w, pair_l, pair_gates, pair_nets,
@@ -119,14 +135,14 @@ def draw(schematic=SCHEMATIC):
     diode_length = dv.row_length(mirror_l, 3)
     diode = dv.nmos_row(d, -diode_length / 2, row_bottom[-1], mirror_w, mirror_l,
                         [None, "ibias", None], ["vss", "vss", "ibias", "ibias"],
-                        flavour=m3["model"], sides={"ibias": "top"})
+                        flavour=m3["model"], sides={"ibias": "bottom"})
     pad = diode.heads["ibias"]
     drain = diode.strips[2]
-    d.box("met1", (drain[0], drain[3], drain[2], pad[1] + 0.01))
+    d.box("met1", (drain[0], pad[3] - 0.01, drain[2], drain[1]))
     d.box("met1", (pad[0], pad[1], diode.strips[3][2], pad[3]))
-    d.box("met1", (drain[0], drain[3] - 0.3, diode.strips[3][2], drain[3]))
+    d.box("met1", (drain[0], drain[1], diode.strips[3][2], drain[1] + 0.3))
     for strip in diode.strips[:2]:
-        d.box("met1", (strip[0], 0, strip[2], strip[1]))
+        d.box("met1", (strip[0], strip[3], strip[2], split_y + RING))
     ibias_y = (pad[1], pad[3])
 
     # tail rows, mirrored left and right
@@ -141,9 +157,12 @@ def draw(schematic=SCHEMATIC):
             gates = [None] + ["ibias"] * fingers + [None]
             length = dv.row_length(mirror_l, fingers + 2)
             x = sign * side_center - length / 2
-            row = dv.nmos_row(d, x, row_bottom[k], mirror_w, mirror_l, gates, nets,
-                              flavour=m4["model"], sides={"ibias": "top"})
-            row_band = bands(row_bottom[k], mirror_w, ["vss", "tail", "vss2"])
+            row = dv.nmos_row(d, x, row_bottom[k], tail_w, mirror_l, gates, nets,
+                              flavour=m4["model"], sides={"ibias": "bottom"})
+            if k == 0:
+                row_band = centred_bands(row_bottom[k], tail_w, (tail_strap[1] + tail_strap[3]) / 2)
+            else:
+                row_band = bands(row_bottom[k], tail_w, ["vss", "tail", "vss2"])
             tail_ids = [i for i, n in enumerate(nets) if n == "tail"]
             vss_ids = [i for i, n in enumerate(nets) if n == "vss"]
             tail_bands.append((dv.strap(d, row, tail_ids, *row_band["tail"]), tail_ids, row))
@@ -161,7 +180,7 @@ def draw(schematic=SCHEMATIC):
         edge = tail_strap[2] if sign > 0 else tail_strap[0]
         d.box("met2", (min(inner, edge), ty - height / 2, max(inner, edge), ty + height / 2))
         bottom_ids, bottom_row = tail_bands[-1][1], tail_bands[-1][2]
-        for fraction in (0.25, 0.75):
+        for fraction in (0.25, 0.75) if len(tail_bands) > 1 else ():
             rx = bottom_row.strip_x[bottom_ids[int(fraction * (len(bottom_ids) - 1) + 0.5)]]
             d.box("met3", (rx - 0.2, tail_bands[-1][0][1], rx + 0.2, tail_bands[0][0][3]))
             for band, _, _ in tail_bands:
@@ -170,9 +189,10 @@ def draw(schematic=SCHEMATIC):
         # ibias: the bottom row's strap to the diode on met2, a met3 riser up through the others
         near = ibias_pads[-1][0] if sign > 0 else ibias_pads[-1][2]
         rx = near + sign * 0.3
-        dv.via(d, (rx - 0.25, ibias_y[0], rx + 0.25, ibias_y[1]), "met1", "met3")
+        dv.via(d, (rx - 0.25, ibias_y[0], rx + 0.25, ibias_y[1]), "met1", "met3" if len(side_rows) > 1 else "met2")
         d.box("met2", (min(0, rx), ibias_y[0], max(0, rx), ibias_y[1]))
-        d.box("met3", (rx - 0.25, ibias_y[0], rx + 0.25, ibias_pads[0][3]))
+        if len(side_rows) > 1:
+            d.box("met3", (rx - 0.25, ibias_y[0], rx + 0.25, ibias_pads[0][3]))
         for pad in ibias_pads[:-1]:
             dv.via(d, (rx - 0.25, pad[1], rx + 0.25, pad[3]), "met1", "met3")
     dv.via(d, (-0.25, ibias_y[0], 0.25, ibias_y[1]), "met1", "met2")

@@ -102,15 +102,16 @@ The input pair is one row of 16 fingers in drain-sharing pairs ordered ABBA ABBA
 gate and diffusion are tied to the tail. Each load is split into two series segments of half its length, and the
 four segments form a cross-coupled quad (A over B on the left, B over A on the right), so both loads share one
 centroid and the two signal paths are mirror images. A met1 and a met2 jumper join the segments where they cross
-between the rows, and a dummy poly strip lies above and below the quad. The 50 tail fingers sit in rows on each
-side of the pair (two rows a side for the present 8 um fingers, the count that gives the smaller block), the diode
-alone under the pair, and every group has its own p-tap ring. The block is 1636 um^2.
+between the rows, and a dummy poly strip lies above and below the quad. The 20 um tail fingers sit in rows on each
+side of the pair (one row of ten a side at present, the count that gives the smaller block), the 8 um diode alone
+under the pair with its gate head level with the tail rows' heads, and every group has its own p-tap ring. The
+block is 1549 um^2.
 
 | Port | Layer | Where |
 |---|---|---|
 | vdd | met2 | rail along the top edge |
 | vss | met2 | rail along the bottom edge, and the met1 guard rings |
-| ibias | met1 | strap over the diode under the pair |
+| ibias | met1 | strap under the diode, which sits under the pair |
 | inp, inn | met1 | gate straps above and below the pair |
 | outp, outn | met3 | wires over the ring bar between the pair and the loads |
 
@@ -121,12 +122,12 @@ extracted bandwidth to at least 4 GHz at every corner. The gain is printed but n
 
 | Corner | Stage current | Gain, schematic | Gain, extracted | Bandwidth, schematic | Bandwidth, extracted |
 |---|---|---|---|---|---|
-| tt | 2.47 mA | 2.777 | 2.777 | 7.00 GHz | 5.74 GHz |
-| slow_hot | 2.07 mA | 2.795 | 2.785 | 5.54 GHz | 4.55 GHz |
-| slow_cold | 1.81 mA | 2.835 | 2.822 | 5.95 GHz | 4.89 GHz |
-| fast_cold | 3.12 mA | 2.719 | 2.725 | 8.73 GHz | 7.14 GHz |
+| tt | 2.49 mA | 2.786 | 2.786 | 6.99 GHz | 5.73 GHz |
+| slow_hot | 2.12 mA | 2.810 | 2.806 | 5.53 GHz | 4.54 GHz |
+| slow_cold | 1.85 mA | 2.852 | 2.847 | 5.94 GHz | 4.88 GHz |
+| fast_cold | 3.11 mA | 2.723 | 2.725 | 8.72 GHz | 7.13 GHz |
 
-Extraction adds 192 fF of wiring capacitance, 17.4 fF of it on outp and 17.0 fF on outn, mostly between the
+Extraction adds 170 fF of wiring capacitance, 17.6 fF of it on outp and 17.2 fF on outn, mostly between the
 drain and source strips of the pair. Magic extracts capacitance only, so the extracted figures leave out wire and
 contact resistance. The load contacts alone (152 ohm each, 56 at each end of a segment) add about 11 ohm to each
 240 ohm load, which raises the gain and lowers the bandwidth by about 4.5%.
