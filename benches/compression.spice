@@ -6,9 +6,10 @@ vdd vdd 0 {vdd}
 ven en_in 0 {vdd}
 videt idet_in 0 {vdd}
 
-* Fourteen steps of 40 ns (eight cycles each) from 20 ns, 2 mVpp to 80 mVpp
-* geometrically, switched at zero crossings of the tone
-.param step=40n first=20n growth={exp(ln(40) / 13)}
+* Fourteen steps of 30 ns (six cycles each) from 20 ns. The tone's amplitude
+* rises geometrically from 2 mVpp to 80 mVpp at the detector, ramped within each
+* step, and each step is fitted over its last three cycles.
+.param step=30n first=20n growth={exp(ln(40) / 13)}
 vlevel level 0 pwl(0 1m {first} 1m
 + {first + 1 * step} {1m * growth ** 1} {first + 2 * step} {1m * growth ** 2} {first + 3 * step} {1m * growth ** 3}
 + {first + 4 * step} {1m * growth ** 4} {first + 5 * step} {1m * growth ** 5} {first + 6 * step} {1m * growth ** 6}
@@ -17,13 +18,13 @@ vlevel level 0 pwl(0 1m {first} 1m
 + {first + 13 * step} {1m * growth ** 13})
 bstim stim 0 v = {det_incident(2, vgdet, idet_nom)} * v(level) * sin(2 * pi * 200e6 * (time - {first}))
 
-.tran 10p {first + 14 * step} 0 50p
+.tran 10p {first + 14 * step} 0 100p
 
 .control
 save outp outn voc ratio vdd i(vdd) i(v.xdetector.vsense)
 run
-meas tran idet_avg avg i(v.xdetector.vsense) from=20n to=580n
-meas tran isupply avg i(vdd) from=20n to=580n
+meas tran idet_avg avg i(v.xdetector.vsense) from=20n to=440n
+meas tran isupply avg i(vdd) from=20n to=440n
 meas tran idet_ratio avg v(ratio) from=20n to=100n
 let idet_ua = idet_avg * 1e6
 let isupply_ma = -isupply * 1e3

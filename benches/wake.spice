@@ -6,17 +6,18 @@
 .include benches/prbs7.spice
 
 * Bursts of 254 lead-in and 127 counted bits, open-drain first and
-* current-driven after the mode change
-.param burst1=6386n burst2=6866n tmode=6.775u
+* current-driven after the mode change. en rises on the clock edge at 0.61 us,
+* so ready is due 256 clocks later at 5.73 us, before the first counted bit.
+.param burst1=5486n burst2=5966n tmode=5.875u
 .csparam burst1={burst1}
 .csparam burst2={burst2}
 
-vdd vdd 0 pwl(0 0 1u {vdd})
+vdd vdd 0 pwl(0 0 0.3u {vdd})
 
 * Logic inputs, with the clock at 50 MHz
 vclk clk 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
-vrst rst_n 0 pwl(0 0 1.2u 0 1.2001u {vdd})
-venable cfg_enable 0 pwl(0 0 1.505u 0 1.5051u {vdd})
+vrst rst_n 0 pwl(0 0 0.4u 0 0.4001u {vdd})
+venable cfg_enable 0 pwl(0 0 0.605u 0 0.6051u {vdd})
 vmode cfg_mode 0 pwl(0 0 {tmode} 0 {tmode + 100p} {vdd})
 
 * Control logic co-simulated in Icarus
