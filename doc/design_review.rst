@@ -5,9 +5,10 @@ The plan was reviewed before any design work, by reading and hand calculation
 against the requirements, and a second time later on the same basis. The
 findings below were then worked through in simulation. Each row gives the
 failing case, its severity, the fix, the run that covers it and its status after
-the first whole-circuit run (schematics with wire loads, ``signoff run
-signoff/readout.toml``). Findings that only the simulation showed are listed at
-the end.
+the redesign that followed the review of the first landing (``signoff run
+signoff/readout.toml``, with the ft doubler and the gain stage drawn and
+extracted and the other blocks as schematics with wire loads). Findings that
+only the simulation showed are listed after the second review.
 
 First review
 ------------
@@ -27,15 +28,15 @@ First review
      - high
      - Gain budgeted as gm times RL in parallel with ro from the operating
        point. Gain-stage pairs at L 0.18 um, doubler drains cascoded.
-     - Gain row at every corner and the ac bench's operating-point listing.
-       31.58 dB at tt, met. The other corners print no figure (see S1).
+     - Gain row at every corner and the op bench's listing (schematics).
+       32.96 to 36.26 dB over the corners, met.
    * - DR2
      - Noise budget short by the first gain stage and silent on slow_hot,
        leaving about 3.5 nV/rtHz there with no margin.
      - high
      - Doubler near 25 mS per device and the gain-stage line corrected.
-     - Noise row and the noise bench's contributor list. 3.82 nV/rtHz at tt,
-       missed, because of flicker noise that the budget left out (S2).
+     - Noise row and the noise bench's contributor list. Missed at first
+       through flicker noise that the budget left out (S2), met after DR14.
    * - DR3
      - vb reaches M4 almost one to one, so a plain replica's noise and the
        gate signal leaking through the 10 kohm cost noise and gain.
@@ -66,8 +67,7 @@ First review
        current-driven responsivity from it. Benches with the source on print
        nothing unless it is within 10% of 5 uA, and wake needs under 1 nA in
        open-drain mode.
-     - Guards of the ac, noise, compression, power, link and wake benches.
-       Done. The guard trips at the three non-typical corners (S1).
+     - Revised below (DR6 revised, DR11, DR12).
    * - DR7
      - Switching the source at its filtered gate made ready rise before the
        detector current settled.
@@ -127,8 +127,8 @@ Second review
      - high
      - The ac bench prints no bw_ghz until the extracted netlists are in the
        chain, and prints the schematic's figure as bw_schematic_ghz.
-     - Bandwidth row, pending until the layouts exist. 1.87 GHz at tt and
-       1.67 GHz at slow_hot on schematics.
+     - Bandwidth row, on the extracted chain. 1.67 GHz at tt and 1.46 GHz
+       at slow_hot. Met.
    * - R3
      - A model with low-pass poles only passes long runs of equal bits that
        the two high-pass corners of the circuit lose.
@@ -153,8 +153,8 @@ Second review
        They are now low-threshold devices, and ib_ftd and the vb replica take
        a Vgs/R current whose load drop moves far less with the resistors.
      - Rows gain_crossing and noise_crossing in signoff/crossings.toml. Gain
-       28.4 dB and every doubler device saturated there, but no figure by the
-       detector-current guard (S1), and noise 4.28 nV/rtHz (S2). Open, listed.
+       28.4 dB and every doubler device saturated there, later covered by
+       DR15, DR16 and DR24. Met.
 
 Found in simulation
 -------------------
@@ -174,18 +174,16 @@ Found in simulation
        prints no figure at those corners, and the current-driven
        responsivity, which goes as 1/(1 - Id/Isat), doubles at fast_cold.
      - high
-     - None yet. Untrimmed poly resistors alone spread 13 to 15% over the
-       resistor corners, so no reference built from them holds 10%. The
-       detector current needs trim or a reference that is not set by a poly
-       resistor.
-     - Every guarded row at the non-typical corners, pending.
+     - The 10% window was dropped for a window on Id/Isat, and the current
+       now comes from the Vgs/R loop (DR11).
+     - Detector-ratio rows. Met.
    * - S2
      - The kit's flicker noise in the small doubler devices at 100 MHz is
        about twice their thermal noise, which the noise budget left out.
      - high
      - Three attempts (failure notes) brought the chain from 4.55 to
-       3.82 nV/rtHz at tt.
-     - Noise row, pending.
+       3.82 nV/rtHz at tt, and low-threshold devices (DR14) to 2.74.
+     - Noise row. Met.
    * - S3
      - ready rose 144 clocks after en, while the gate node still settled
        through the 1.5 pF with about 0.4 us rather than the planned 0.2 us,
