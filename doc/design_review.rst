@@ -41,17 +41,17 @@ First review
      - vb reaches M4 almost one to one, so a plain replica's noise and the
        gate signal leaking through the 10 kohm cost noise and gain.
      - medium
-     - vb enters ftd_stage through 20 kohm into 12 pF of nfet capacitance. Only
-       that quiet node (vbq) feeds M4, the g23 resistor and the 10 kohm.
-     - Noise bench contributor list. vbq carries 0.25 nV/rtHz at 100 MHz
-       (tb_ftd_stage), done.
+     - vb enters ftd_stage through a filter into a large nfet capacitance,
+       now 7.4 kohm into 33 pF (DR25). Only that quiet node (vbq) feeds M4,
+       the g23 resistor and the 10 kohm.
+     - Noise bench contributor list. Done.
    * - DR4
      - Untrimmed output offset three times the plan's figure.
      - medium
      - Loads of res_generic_po of 123 um^2 (gain stages) and 160 um^2
        (doubler).
      - op1db_mismatch row over 20 samples, with each sample's offset printed.
-       742 to 884 mVppd with offsets of -87 to +141 mV, met.
+       821 to 985 mVppd with offsets of -94 to +117 mV (53 mV rms), met.
    * - DR5
      - The wake bench counted bits only while ready was high, so a dead
        controller passed.
@@ -250,7 +250,7 @@ extracted runs named in the README, unless a bench is named here.
      - Low-threshold doubler devices (W 216, 20% more tail current, RL 102
        ohm), 33 pF on vbq behind 7.4 kohm, low-threshold gain-stage pairs.
        The figure rests on the kit's flicker fit for nfet_01v8_lvt.
-     - Noise row and noise_crossing. 2.73 nV/rtHz at tt, 3.40 at the worst
+     - Noise row and noise_crossing. 2.73 nV/rtHz at tt, 3.41 at the worst
        crossing. Met.
    * - DR15
      - The fast-hot-low-supply crossing and passives against fast
@@ -292,7 +292,7 @@ extracted runs named in the README, unless a bench is named here.
      - high
      - Cascode gates on a filtered node (vcas) and the detector current
        source's drain decoupled (T1 and the failure notes).
-     - Rows supply_rejection and supply_rejection_crossing. 47.8 to 52.3 dB.
+     - Rows supply_rejection and supply_rejection_crossing. 47.2 to 51.8 dB.
        Met.
    * - DR21
      - With en low the NMOS mirror gates floated, 1.7 uA at tt 2 us after
@@ -300,7 +300,7 @@ extracted runs named in the README, unless a bench is named here.
      - medium
      - bias_gen pulls every mirror input and the detector reference to its
        rail while en is low.
-     - powerdown row at every corner. 0.007 to 0.026 uA. Met.
+     - powerdown row at every corner. 0.021 to 0.054 uA. Met.
    * - DR22
      - A replica of the detector FET cannot be judged against the bench
        detector.
@@ -322,20 +322,20 @@ extracted runs named in the README, unless a bench is named here.
      - high
      - RL scaled with the current (load drop 0.604 V there), regular
        cascodes at L 0.2 with their gates on vcas, which sits at vdd.
-     - Op bench at the crossings. M1 to M4 205 mV and cascodes 224 mV
+     - Op bench at the crossings. M1 to M4 208 mV and cascodes 215 mV
        above Vdsat at the worst crossing. Done.
    * - DR25
      - A larger vbq capacitor on the same resistor slowed start-up and broke
        the wake guard.
      - high
      - vbq's time constant held at 0.245 us with 7.4 kohm.
-     - startup and wake rows. Start-up 0.79 to 1.11 us, open-drain current
-       0.012 nA. Met.
+     - startup and wake rows. Start-up 0.82 to 1.16 us over corners and
+       crossings, open-drain current 0.013 nA. Met.
    * - DR26
      - Noise at ff, 85 C, 1.71 V, low resistors at the limit.
      - high
      - Low-threshold gain-stage pairs, judged at that crossing.
-     - noise_crossing row. 3.39 nV/rtHz. Met.
+     - noise_crossing row. 3.40 nV/rtHz there. Met.
 
 Changed plan under review
 -------------------------
@@ -406,7 +406,8 @@ Vgs/R loop and its copy), at the worst corner and crossing of each case.
        with the RC corner low enough for 10 MHz while start-up still
        settles within 2 us. Lengthen only within the headroom of T2.
      - Supply-rejection row (psrr bench) at every corner and crossing,
-       startup row.
+       startup row. 11.4 pF on vcas behind 46 kohm, and the detector
+       source's drain decoupled (failure notes): 47.2 to 51.8 dB. Met.
    * - T2
      - The cascodes' margin is their body-affected threshold (0.61 to
        0.68 V) less the load drop. At ss, 85 C, 1.71 V, low resistors it is
@@ -416,8 +417,9 @@ Vgs/R loop and its copy), at the worst corner and crossing of each case.
      - medium
      - At least 50 mV of Vds - Vdsat on every cascode at both ss,
        low-resistor crossings, and the cascode length chosen within it.
-     - Cascode margins printed by the ac bench's operating point at the
-       crossings.
+     - Cascode margins printed by the op bench at the crossings. Regular
+       cascodes at L 0.2 um keep 215 mV at ss, 85 C and 270 mV at ss, 0 C,
+       both at 1.71 V and low resistors. Done.
    * - T3
      - Power-down left the new reference live. With ib_det pulled to vdd
        but the L 2 diode and p2/p2f biased, the sink alone draws the
@@ -427,7 +429,7 @@ Vgs/R loop and its copy), at the worst corner and crossing of each case.
      - medium
      - With en low, pull p2 and p2f to vdd and the L 2 diode's gate to
        vss, and cut the feed into the sense device.
-     - Power-down row at tt, with the figure at every corner.
+     - Power-down row at every corner. 0.021 to 0.054 uA. Met.
    * - T4
      - 1/16 of the loop's 50.1 uA is 3.13 uA (Id/Isat 0.50), not the
        3.4 uA (0.55) stated. Both lie inside the window, 0.38 to 0.64 or
@@ -435,6 +437,7 @@ Vgs/R loop and its copy), at the worst corner and crossing of each case.
      - low
      - One ratio and one nominal, stated once.
      - Detector-ratio rows at every corner, crossing and mismatch sample.
+       3.07 uA at tt, 0.38 to 0.60 over corners and crossings. Met.
 
 Checked and found sound: the loop current's spread (0.78 to 1.25 times
 nominal, the sense device's Vgs 0.668 to 0.755 V), the copy's accuracy (it

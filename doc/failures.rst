@@ -94,7 +94,7 @@ stage 2.0, about half of it that pair's flicker noise. A trial with low-threshol
 gain-stage pairs gave 3.43 at both crossings. A larger drop (0.75 V, which the
 regular cascodes below would allow) gave 3.53 and cost 4% of bandwidth, so the
 drop stays at 0.60 V. With the low-threshold gain-stage pairs in place and both
-drawn blocks extracted, the chain gives 2.74 nV/rtHz at tt, 3.21 at slow_hot and
+drawn blocks extracted, the chain gives 2.73 nV/rtHz at tt, 3.19 at slow_hot and
 3.41 at the worst crossing (noise bench).
 
 Supply rejection of the doubler
@@ -309,5 +309,8 @@ the schematics, which put CI far over its budget. The doubler's tails now have
 capacitors 28 um fingers (the longest that Magic's latch-up rule allows with a
 tap bar at each end), and the gain stage's tail has 20 um fingers. That gives
 591 and 49 devices, with the currents within 1.2% of their former values. The
-compression and link benches now limit the step to 50 ps and the wake bench to
-500 ps, which give the same figures as the former limits on the schematics.
+link bench now limits the step to 50 ps and the wake bench to 500 ps, which give
+the same figures as the former limits on the schematics. The compression bench
+steps its tone every 30 ns at a 100 ps limit, within about 1% of its former
+figures, and the wake bench's supply ramp and enable come 0.9 us earlier. CI
+then took 24 min 53 s on 8 cores.

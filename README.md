@@ -4,18 +4,19 @@ This IP amplifies the baseband output of a MOS plasma-wave sub-THz power detecto
 short-range link chip. The detector drain is biased by an enable-able cascoded PMOS current source, AC coupled
 through a 1.5 pF MIM capacitor into an ft-doubler first stage, and amplified by three resistively loaded
 differential stages and a source-follower buffer that drives 200 fF on each output. A constant-gm beta
-multiplier biases every block, and a small SystemVerilog block sequences power-up and the detector mode.
+multiplier and a Vgs/R loop bias every block, and a small SystemVerilog block sequences power-up and the
+detector mode.
 
 ```
          vdd
           |
-   [det_bias: cascoded PMOS 5 uA]--en_idet
+   [det_bias: cascoded PMOS, 3.1 uA]--en_idet
           |                                  ft doubler   1 pF    gain      gain      gain      source
  Vdet--Rch--det--||1.5 pF--gate--[ftd_stage]==||==[gain_stage]==[gain_stage]==[gain_stage]==[sf_buffer]==outp/outn
  (bench model)           |         (Battjes,   50k                                               200 fF each
                         10k--vbq    one side)  to vcm
                                      ^
-            bias_gen (beta multiplier, start-up, en) --> ib_det ib_ftd ib_g1..3 ib_sf, vb, vcm
+            bias_gen (beta multiplier, Vgs/R loop, start-up, en) --> ib_det ib_ftd ib_g1..3 ib_sf, vb, vcm
             readout_ctrl (rtl/) --> en, en_idet, ready
 ```
 
@@ -26,53 +27,114 @@ shunt-peaking inductors, because the bandwidth needed here (1 GHz) is well insid
 without them. The stages are sized for the ft of SKY130 devices (27 to 40 GHz) rather than of a 130 nm
 process. The buffer drives an on-chip 200 fF load instead of a 50 ohm pad.
 
+## How the circuit works
+
+The ft doubler's four devices are nfet_01v8_lvt, 216 um each in 4 um fingers at about 2.7 mA. The kit's
+flicker fit for the low-threshold flavour is some 2000 times lower than nfet_01v8's at 100 MHz, so their noise
+is thermal. Regular-threshold cascodes at L 0.2 um sit above them, with their gates on vcas, a node fed from vdd
+through 46 kohm and held by 11.4 pF, so it sits at vdd for headroom but does not carry supply ripple. The loads
+are 102 ohm, and the outputs are AC coupled (1 pF, 50 kohm to vcm). The quiet bias node vbq, which feeds M4, the
+g23 resistor and the 10 kohm gate resistor, is 33 pF behind 7.4 kohm.
+
+The gain stages are nfet_01v8_lvt pairs (48 um, L 0.16 um) with 240 ohm loads at 2.5 mA, and the buffer has
+low-threshold followers at 1.5 mA each, with its output at about 0.77 V. bias_gen gives the gain stages and the
+buffer a constant-gm current, so their gains hold over the corners, and gives the doubler, its gate replica and
+the detector a Vgs/R current, which moves less with the resistors.
+
+The detector current is a sixteenth of that Vgs/R current, 3.07 uA at tt. The current-driven responsivity goes
+as 1/(1 - Id/Isat), and the bench detector's isat is 6.25 uA at its gate bias of 0.4 V, so the design holds
+Id/Isat between 0.3 and 0.85. It measures 0.38 to 0.60 over the corners and crossings and 0.47 to 0.53 over 20
+mismatch samples. The bench detector's isat follows the square of its overdrive, so with the highest current of
+the corners and samples the mode stays in triode (Id/Isat at most 0.85) for gate biases of 0.382 V and up, and
+the whole window holds from 0.382 to 0.414 V. A gate-bias DAC that moves the bias further needs a current that
+follows it.
+
 ## Results
 
-All figures below are from schematics with estimated wire loads and junction areas, simulated in ngspice by
-`signoff run signoff/readout.toml` (bench and corner named in each row; the run folders are
-build/signoff/readout/spec/BENCH/CORNER). The corners are tt (1.8 V, 27 C), slow_hot (ss, 1.71 V, 85 C,
-resistors high), slow_cold (ss, 1.71 V, 0 C, resistors high) and fast_cold (ff, 1.89 V, 0 C, resistors low).
-Nothing in this configuration is extracted yet. The drawn gain stage has its own configuration, described
-under Drawn blocks.
+The figures below come from `signoff run signoff/readout.toml` and `signoff run signoff/crossings.toml` in the
+CI run of commit 4823cc2 (run folders build/signoff/NAME/spec/BENCH/CORNER). In those runs the ft doubler and
+the gain stages are simulated from their extracted layouts (Magic, capacitance only), and the bias, the detector
+current source and the buffer as schematics with estimated wire loads and junction areas. The corners are tt
+(1.8 V, 27 C), slow_hot (ss, 1.71 V, 85 C, resistors high), slow_cold (ss, 1.71 V, 0 C, resistors high) and
+fast_cold (ff, 1.89 V, 0 C, resistors low).
 
-| Row | Limit | tt | Worst other corner | Bench | Status |
+| Row | Limit | tt | slow_hot | slow_cold | fast_cold | Bench |
+|---|---|---|---|---|---|---|
+| Mid-band gain at 100 MHz | 26 dB min | 34.57 | 34.94 | 36.66 | 32.97 | ac |
+| -3 dB bandwidth, drawn blocks extracted | 1.0 GHz min | 1.675 | 1.458 | 1.525 | 1.872 | ac |
+| Gain peaking | 1.5 dB max | 0.009 | 0.001 | 0.002 | 0.024 | ac |
+| Input-referred noise at 100 MHz | 3.5 nV/rtHz max | 2.73 | 3.19 | 2.43 | 2.66 | noise |
+| Output 1 dB compression at 200 MHz | 400 mVppd min | 889 | 897 | 751 | 904 | compression |
+| Same, 20 mismatch samples at tt | 400 mVppd min | 821 to 985 | | | | compression |
+| Total power | 43 mW max | 40.0 | | | | power |
+| Start-up, ramps of 10 ns and 10 us, then en off and on twice | 2 us max | 0.97 | 1.16 | 1.08 | 0.82 | startup |
+| Link, PRBS-7 at 1 Gb/s, 2 mVpp at the detector | 0 bits | 0 | 0 | 0 | 0 | link |
+| Wake-up under the control logic | 0 bits | 0 | | | | wake |
+| Id/Isat of the detector current | 0.3 to 0.85 | 0.491 | 0.402 | 0.436 | 0.594 | ac |
+| Same, 20 mismatch samples at tt | 0.3 to 0.85 | 0.472 to 0.530 | | | | compression |
+| Supply rejection at 10 and 100 MHz, referred to the detector | 40 dB min | 49.5 | 51.8 | 51.4 | 47.2 | psrr |
+| Supply current 1 us after en falls | 1 uA max | 0.030 | 0.054 | 0.028 | 0.021 | powerdown |
+| Overshoot of the Vgs/R loop's step response | 20% max | 0.62 | 0.76 | 0.59 | 0.59 | bias_loop |
+| Bandwidth, stretch | 1.5 GHz | 1.675 | 1.458 | 1.525 | 1.872 | ac, missed at slow_hot |
+| Noise, stretch | 2.5 nV/rtHz | 2.73 | 3.19 | 2.43 | 2.66 | noise, missed at three corners |
+
+Every binding row in this table is met, and the stretch rows gate nothing. The noise stretch is not reached:
+at ss, 85 C, 1.71 V and low resistors the 10 kohm gate resistor alone gives about 1.95 nV/rtHz of the 3.41. The noise figure
+rests on the kit's flicker model for nfet_01v8_lvt, extrapolated four to five decades to 100 MHz. On the
+schematics alone (`signoff sim signoff/readout.toml ac --schematic`) the bandwidth is 1.897, 1.664, 1.733 and
+2.107 GHz at the four corners, so extraction costs about 12%. The untrimmed output offset over the 20 samples
+spans -94 to +117 mV (53 mV rms).
+
+signoff/crossings.toml holds the crossings of the specification's ranges that the locked corners leave out, with
+the drawn blocks extracted as above:
+
+| Row | Limit | ss, 85 C, 1.71 V, R low | ss, 0 C, 1.71 V, R low | ff, 85 C, 1.71 V, R low | ff, 85 C, 1.71 V, R high |
 |---|---|---|---|---|---|
-| Mid-band gain at 100 MHz | 26 dB min | 31.58 dB | 31.91 dB (slow_hot) | ac | met at tt; other corners print no figure (detector-current guard) |
-| -3 dB bandwidth | 1.0 GHz min, extracted | 1.87 GHz | 1.67 GHz (slow_hot) | ac | schematic only, printed as bw_schematic_ghz; pending the layouts |
-| Gain peaking | 1.5 dB max | 0.017 dB | 0.036 dB (fast_cold) | ac | met at tt; other corners guarded |
-| Input-referred noise at 100 MHz | 3.5 nV/rtHz max | 3.82 nV/rtHz | 4.04 nV/rtHz (slow_hot) | noise | missed |
-| Output 1 dB compression at 200 MHz | 400 mVppd min | 806 mVppd | 679 mVppd (slow_cold) | compression | met at tt; other corners guarded |
-| Same, 20 mismatch samples at tt | 400 mVppd min | 742 to 884 mVppd | | compression | met |
-| Total power | 43 mW max | 36.3 mW | | power | met |
-| Start-up, ramps of 10 ns and 10 us, then en off and on twice | 2 us max | 0.79 us | 0.93 us (slow_hot) | startup | met |
-| Link, PRBS-7 at 1 Gb/s, 2 mVpp | 0 bits | 0 | 0 unguarded | link | met at tt; other corners guarded |
-| Wake-up under the control logic | 0 bits | 0 | | wake | met |
-| Overshoot of the Vgs/R bias loop (own row) | 20% max | 0.62% | 0.76% (slow_hot) | bias_loop | met |
+| Gain (dB) | 26 min | 32.03 | 33.56 | 30.56 | 32.81 |
+| Peaking (dB) | 1.5 max | 0.024 | 0.029 | 0.020 | 0.001 |
+| Noise (nV/rtHz) | 3.5 max | 3.41 | 2.71 | 3.40 | 3.23 |
+| op1db (mVppd) | 400 min | 1142 | 933 | 1024 | 831 |
+| Id/Isat | 0.3 to 0.85 | 0.565 | 0.604 | 0.536 | 0.382 |
+| Supply rejection (dB) | 40 min | 47.7 | 47.8 | 47.5 | 51.1 |
+| Start-up (us) | 2 max | 0.91 | 0.85 | 0.90 | 1.14 |
 
-The figures at the three non-typical corners come from the same runs, read from their logs with the
-detector-current guard set aside. The benches themselves print no figure there, because the detector current
-follows the constant-gm bias (3.55 to 5.94 uA) and leaves the 5 uA plus or minus 10% window. signoff/pending
-lists every row that is not met, with its figures and reason, and doc/failures.rst explains each design
-failure. The untrimmed output offset over the 20 samples spans -87 to +141 mV.
+Each block's own bench was also run once at every crossing (`make crossings`), and doc/crossings.rst holds
+those figures. The mismatch, the link and the wake were not run at the crossings.
 
-signoff/crossings.toml holds a corner that the locked ones leave out: ss, 85 C, 1.71 V with low resistors,
-where the constant-gm currents are highest. There the schematic gives 28.43 dB and 4.28 nV/rtHz with every
-doubler device saturated, read from its logs for the same guard reason (`signoff run signoff/crossings.toml`).
+The drawn blocks have their own configurations, each with one row on the block alone:
+
+| Configuration | Row | Limit | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|---|
+| signoff/ftd_stage.toml | doubler input capacitance (fF) | 225 max | 217.0 | 213.4 | 215.6 | 219.8 |
+| signoff/gain_stage.toml | stage bandwidth into the next stage (GHz) | 4.0 min | 5.73 | 4.54 | 4.88 | 7.13 |
+
+Both pass DRC (KLayout and Magic), LVS and extraction with SIGNOFF PASS, and the planted layout fault in the gain
+stage is caught by LVS. The plan's first-cut target of 125 fF for the doubler's input capacitance was given up
+for noise, as doc/failures.rst explains.
+
+CI (`.ci/run` in a fresh clone with an empty HOME) took 24 min 53 s on 8 cores for that commit. signoff/pending
+lists what is still open: the real-number model and its row, the logic bench and reset test around the model,
+the OpenROAD flow rows, and the planted faults that belong to those parts.
 
 ## Sign-off
 
 `signoff` is the project's sign-off command, installed on the machine and needed by the tests. It runs the
-benches at every corner and mismatch sample and holds each figure to the specification. Only a last line of
-SIGNOFF PASS is signed off. While signoff/pending lists open rows, the verdict is SIGNOFF OPEN at best.
+benches at every corner and mismatch sample, checks the drawn blocks' DRC, LVS and extraction, and holds each
+figure to the specification. Only a last line of SIGNOFF PASS is signed off. While signoff/pending lists open
+rows, the verdict is SIGNOFF OPEN at best.
 
 ```
 make            # typical-corner characterisation of the whole circuit, with its table
-make test       # control-logic test, measurement-script tests, then signoff run on each configuration
-.ci/run         # what CI runs: installs the Python packages that the tests use, then make test
+make test       # layouts, control-logic test, unit tests, then signoff run on each configuration
+make crossings  # each block's own bench at the four crossings, written to doc/crossings.rst
+make plots      # pictures of the drawn blocks in doc/
+.ci/run         # what CI runs: installs what the tests use, then make test
 ```
 
-`signoff sim signoff/readout.toml BENCH --corner tt` runs one bench at one corner while designing. The block
-benches are tb_det_bias, tb_ftd_stage, tb_gain_stage, tb_sf_buffer and tb_bias_gen.
+`signoff sim signoff/readout.toml BENCH --corner tt` runs one bench at one corner while designing. The op bench
+lists every signal device's operating point and margin above Vdsat, and must run with `--schematic`, because
+extraction renumbers devices. The block benches are tb_det_bias, tb_ftd_stage, tb_gain_stage, tb_sf_buffer and
+tb_bias_gen.
 
 ## Ports
 
@@ -80,7 +142,7 @@ benches are tb_det_bias, tb_ftd_stage, tb_gain_stage, tb_sf_buffer and tb_bias_g
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
 | en | input | 1.8 V CMOS, powers the bias and every stage |
-| en_idet | input | 1.8 V CMOS, 5 uA into the detector drain (current-driven mode) when high |
+| en_idet | input | 1.8 V CMOS, about 3.1 uA into the detector drain (current-driven mode) when high |
 | det | analog | detector drain |
 | outp, outn | output | differential output, 200 fF load each, common mode about 0.77 V |
 
@@ -89,51 +151,29 @@ and raises ready 256 clocks (5.12 us) after en, or 16 clocks after any change of
 
 ## Drawn blocks
 
-The gain stage is drawn with klayout.db by layout/gain_stage.py, which reads its device sizes from
-cells/gain_stage.spice, so a change of flavour, width or finger count in the schematic is drawn without an edit.
+The ft doubler and the gain stage are drawn with klayout.db by layout/ftd_stage.py and layout/gain_stage.py,
+which read their device sizes from the schematics and refuse sizes that their floorplans cannot draw.
 layout/devices.py holds the layer table and the device primitives (NMOS finger rows, poly resistors, the MIM
-capacitor, the NMOS gate capacitor, p-tap rings and via stacks). `make gds` writes build/gds/gain_stage.gds with
-the Python named by PYTHON_EXE (default /opt/eda/bin/python), which must have the klayout module, and `make test`
-builds the layouts before it runs signoff.
+capacitor, the NMOS gate capacitor, p-tap rings and via stacks). `make gds` writes build/gds/CELL.gds with the
+Python named by PYTHON_EXE (default /opt/eda/bin/python), which must have the klayout module.
+
+![ftd_stage layout](doc/ftd_stage_layout.png)
+
+In the doubler, M1 to M4 are two rows of 108 fingers with dummies at the ends. The second row is the first turned
+half round and moved three fingers, so all four devices share one centroid, and M1's fingers line up across the
+gap so that both rows share one row of input heads. The cascodes are eight groups in a common-centroid order, the
+loads a cross-coupled quad of series halves, and the tails three rows of ABBA finger pairs with the diode at
+their centre. The MIMs sit above a vdd rail with their bottom plates on the doubler side, and the gate capacitors
+fill a column of 28 um fingers away from the signal path. The block is 17,728 um^2, about 60% of it capacitors.
 
 ![gain_stage layout](doc/gain_stage_layout.png)
 
-The input pair is one row of 16 fingers in drain-sharing pairs ordered ABBA ABBA, with a dummy at each end whose
-gate and diffusion are tied to the tail. Each load is split into two series segments of half its length, and the
-four segments form a cross-coupled quad (A over B on the left, B over A on the right), so both loads share one
-centroid and the two signal paths are mirror images. A met1 and a met2 jumper join the segments where they cross
-between the rows, and a dummy poly strip lies above and below the quad. The 20 um tail fingers sit in rows on each
-side of the pair (one row of ten a side at present, the count that gives the smaller block), the 8 um diode alone
-under the pair with its gate head level with the tail rows' heads, and every group has its own p-tap ring. The
-block is 1549 um^2.
+In the gain stage, the input pair is one row of 16 fingers ordered ABBA ABBA with a dummy at each end, the loads
+are a cross-coupled quad of series halves, and the tail's 20 um fingers sit on each side of the pair with the
+8 um diode under it. The block is 1549 um^2.
 
-| Port | Layer | Where |
-|---|---|---|
-| vdd | met2 | rail along the top edge |
-| vss | met2 | rail along the bottom edge, and the met1 guard rings |
-| ibias | met1 | strap under the diode, which sits under the pair |
-| inp, inn | met1 | gate straps above and below the pair |
-| outp, outn | met3 | wires over the ring bar between the pair and the loads |
-
-`signoff run signoff/gain_stage.toml` runs DRC (KLayout and Magic), LVS, extraction and the bench
-gain_stage_alone, in which the stage is biased through a PMOS mirror from a resistor reference, driven at
-vdd - 0.3 V through 200 ohm a side, and loaded by a second gain stage (itself loaded by a third). Its row holds the
-extracted bandwidth to at least 4 GHz at every corner. The gain is printed but not judged there.
-
-| Corner | Stage current | Gain, schematic | Gain, extracted | Bandwidth, schematic | Bandwidth, extracted |
-|---|---|---|---|---|---|
-| tt | 2.49 mA | 2.786 | 2.786 | 6.99 GHz | 5.73 GHz |
-| slow_hot | 2.12 mA | 2.810 | 2.806 | 5.53 GHz | 4.54 GHz |
-| slow_cold | 1.85 mA | 2.852 | 2.847 | 5.94 GHz | 4.88 GHz |
-| fast_cold | 3.11 mA | 2.723 | 2.725 | 8.72 GHz | 7.13 GHz |
-
-Extraction adds 170 fF of wiring capacitance, 17.6 fF of it on outp and 17.2 fF on outn, mostly between the
-drain and source strips of the pair. Magic extracts capacitance only, so the extracted figures leave out wire and
-contact resistance. The load contacts alone (152 ohm each, 56 at each end of a segment) add about 11 ohm to each
-240 ohm load, which raises the gain and lowers the bandwidth by about 4.5%.
-
-The planted fault tests/faults/gain_stage_open_load.patch leaves out the via that lands one load's jumper, and
-LVS catches it.
+Magic extracts capacitance only, so the extracted figures leave out wire and contact resistance. Each finger
+is a device in the extracted netlist, which is why the tails, cascodes and gate capacitors use wide fingers.
 
 ## Layout of the repository
 
@@ -142,8 +182,8 @@ LVS catches it.
 | cells/ | one SPICE subcircuit a block, and the top level readout.spice with wire loads |
 | layout/ | klayout.db drawings of the drawn blocks and their device primitives |
 | benches/ | ngspice decks: whole-circuit benches, block benches, the detector model |
-| scripts/ | measurements (bit checker, compression fit, settling, noise contributors) and the PRBS generator |
+| scripts/ | measurements (bit checker, compression fit, settling, noise contributors), the PRBS generator, the crossings report and the layout picture |
 | rtl/, tb/ | control logic and its sequence test |
 | signoff/ | sign-off configurations, the locked limits copy, the pending list |
-| tests/ | unit tests of the scripts, planted faults in tests/faults/ |
-| doc/ | design review table and failure notes |
+| tests/ | unit tests of the scripts and of the detector model, test decks in tests/cases/, planted faults in tests/faults/ |
+| doc/ | design review, failure notes, crossings report, layout pictures |
