@@ -1,5 +1,6 @@
 """SKY130 layers and device primitives for the drawn analog cells."""
 import math
+import os
 
 import klayout.db as db
 
@@ -59,6 +60,12 @@ def read_sizes(path):
         sizes.setdefault("nf", 1)
         devices[words[0].upper()] = dict(sizes, model=model.replace("sky130_fd_pr__", ""))
     return devices
+
+
+def write_cell(drawing, path):
+    """Write a drawn cell to path, making its folder."""
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    drawing.write(path)
 
 
 class Drawing:

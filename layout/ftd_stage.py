@@ -37,19 +37,6 @@ JUMPER = 2.2
 LOAD_GAP = 6.0
 
 
-def read_schematic(path):
-    devices = {}
-    for line in open(path):
-        words = line.split()
-        if not words or not words[0].upper().startswith("X"):
-            continue
-        nodes = [w for w in words[1:] if "=" not in w]
-        sizes = {k.lower(): float(v) for k, v in (w.split("=", 1) for w in words if "=" in w)}
-        sizes.setdefault("nf", 1)
-        devices[words[0].upper()] = dict(sizes, nodes=nodes[:-1], model=nodes[-1].replace("sky130_fd_pr__", ""))
-    return devices
-
-
 def alike(devices, names, keys=("model", "w", "l", "nf")):
     first = devices[names[0]]
     for name in names[1:]:
@@ -103,7 +90,7 @@ def spans_of(boxes):
 
 
 def draw(schematic=SCHEMATIC):
-    devices = read_schematic(schematic)
+    devices = dv.read_sizes(schematic)
     pair = alike(devices, ["XM1", "XM2", "XM3", "XM4"])
     cascode = alike(devices, ["XMCN", "XMCP"])
     tail = alike(devices, ["XMTA", "XMTB"])
@@ -569,12 +556,5 @@ def draw(schematic=SCHEMATIC):
     return d
 
 
-def main():
-    output = sys.argv[1] if len(sys.argv) > 1 else OUTPUT
-    d = draw()
-    os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
-    d.write(output)
-
-
 if __name__ == "__main__":
-    main()
+    dv.write_cell(draw(), sys.argv[1] if len(sys.argv) > 1 else OUTPUT)

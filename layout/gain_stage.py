@@ -274,12 +274,5 @@ def draw(schematic=SCHEMATIC):
     return d
 
 
-def main():
-    output = sys.argv[1] if len(sys.argv) > 1 else OUTPUT
-    d = draw()
-    os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
-    d.write(output)
-
-
 if __name__ == "__main__":
-    main()
+    dv.write_cell(draw(), sys.argv[1] if len(sys.argv) > 1 else OUTPUT)
