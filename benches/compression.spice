@@ -25,7 +25,7 @@ save outp outn voc ratio vdd i(vdd) i(v.xdetector.vsense)
 run
 meas tran idet_avg avg i(v.xdetector.vsense) from=20n to=440n
 meas tran isupply avg i(vdd) from=20n to=440n
-meas tran idet_ratio avg v(ratio) from=20n to=100n
+meas tran ratio_avg avg v(ratio) from=20n to=100n
 let idet_ua = idet_avg * 1e6
 let isupply_ma = -isupply * 1e3
 echo "detector current $&idet_ua uA, supply current $&isupply_ma mA"
@@ -36,7 +36,7 @@ set wr_vecnames
 wrdata compression_wave.txt vin vout
 let biased = isupply_ma gt isupply_min * 1e3
 if biased
-  echo "idet_ratio = $&idet_ratio"
+  echo "idet_ratio = $&ratio_avg"
   echo "compression judged"
 else
   echo "no figures: the supply current is below half its design value"

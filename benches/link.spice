@@ -23,20 +23,20 @@ let tend = burst + 381n
 let tstop = tend + 4n
 tran 10p $&tstop 0 50p
 let vout = v(outp) - v(outn)
-meas tran idet_ratio avg v(ratio) from=$&burst to=$&tend
+meas tran ratio_avg avg v(ratio) from=$&burst to=$&tend
 meas tran isupply avg i(vdd) from=$&burst to=$&tend
 meas tran voc_pp pp v(voc) from=$&tcount to=$&tend
 let isupply_ma = -isupply * 1e3
 let voc_mvpp = voc_pp * 1e3
-echo "detector current ratio $&idet_ratio, supply current $&isupply_ma mA, detector swing $&voc_mvpp mVpp"
+echo "detector current ratio $&ratio_avg, supply current $&isupply_ma mA, detector swing $&voc_mvpp mVpp"
 set wr_singlescale
 set wr_vecnames
 wrdata link_wave.txt vout voc
 let burst_ns = burst * 1e9
 echo "window $&burst_ns 254 127" > link_windows.txt
-let biased = (isupply_ma gt isupply_min * 1e3) and (idet_ratio ge det_ratio_min) and (idet_ratio le det_ratio_max)
+let biased = (isupply_ma gt isupply_min * 1e3) and (ratio_avg ge det_ratio_min) and (ratio_avg le det_ratio_max)
 if biased
-  echo "idet_ratio = $&idet_ratio"
+  echo "idet_ratio = $&ratio_avg"
   echo "link bits judged"
 else
   echo "no figures: the supply current is below half its design value, or id/isat is outside its window"

@@ -59,12 +59,12 @@ let vready = v(ready)
 * The open-drain current is averaged over the counted open-drain bits, where
 * the gate's settling through the 1.5 pF is down to a small fraction of a nA
 meas tran idet_open avg i(v.xdetector.vsense) from=$&open_from to=$&open_to
-meas tran idet_ratio avg v(ratio) from=$&driven_from to=$&driven_to
+meas tran ratio_avg avg v(ratio) from=$&driven_from to=$&driven_to
 meas tran isupply avg i(vdd) from=$&burst1 to=$&driven_to
 let idet_open_na = idet_open * 1e9
 let isupply_ma = -isupply * 1e3
 let ready_seen = vecmax(v(ready)) gt 0.9
-echo "detector current $&idet_open_na nA open-drain, id/isat $&idet_ratio current-driven, supply $&isupply_ma mA"
+echo "detector current $&idet_open_na nA open-drain, id/isat $&ratio_avg current-driven, supply $&isupply_ma mA"
 set wr_singlescale
 set wr_vecnames
 wrdata wake_wave.txt vout voc vready
@@ -72,7 +72,7 @@ let burst1_ns = burst1 * 1e9
 let burst2_ns = burst2 * 1e9
 echo "window $&burst1_ns 254 127" > wake_windows.txt
 echo "window $&burst2_ns 254 127" >> wake_windows.txt
-let guards = ready_seen and (abs(idet_open_na) lt 1) and (idet_ratio ge det_ratio_min) and (idet_ratio le det_ratio_max)
+let guards = ready_seen and (abs(idet_open_na) lt 1) and (ratio_avg ge det_ratio_min) and (ratio_avg le det_ratio_max)
 let guards = guards and (isupply_ma gt isupply_min * 1e3)
 if guards
   echo "wake bits judged"
