@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 LAYOUTS := $(filter-out layout/devices.py,$(wildcard layout/*.py))
 GDS := $(patsubst layout/%.py,build/gds/%.gds,$(LAYOUTS))
 
-.PHONY: all characterise crossings rtl gds plots logic-test unit-test signoff test clean
+.PHONY: all characterise crossings rtl gds plots datasheet-plots logic-test unit-test signoff test clean
 
 all: characterise
 
@@ -56,6 +56,25 @@ plots: $(patsubst build/gds/%.gds,doc/%_layout.png,$(GDS))
 
 doc/%_layout.png: build/gds/%.gds scripts/plot_layout.py
 	$(PYTHON_EXE) scripts/plot_layout.py $< $@
+
+# Datasheet plots from signoff sim runs, outside CI. Each run folder is copied to
+# build/datasheet before the next run of its bench empties it.
+DATASHEET_RUNS := ac:tt ac:slow_hot ac:slow_cold ac:fast_cold noise:tt noise:slow_hot compression:tt startup:tt link:tt
+SIM_CORES ?= 2
+
+datasheet-plots:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --user matplotlib
+	@rm -rf build/datasheet && mkdir -p build/datasheet
+	@git describe --always --dirty --abbrev=7 > build/datasheet/commit
+	@for run in $(DATASHEET_RUNS); do \
+	  bench=$${run%%:*}; corner=$${run##*:}; \
+	  command="signoff sim signoff/readout.toml $$bench --corner $$corner --samples 0"; \
+	  echo "$$command"; rm -rf build/signoff/readout.sim.$$bench; \
+	  $$command -j $(SIM_CORES) > build/datasheet/$$bench.$$corner.log 2>&1; \
+	  cp -r build/signoff/readout.sim.$$bench/spec build/datasheet/$$bench.$$corner || exit 1; \
+	  echo "$$command" > build/datasheet/$$bench.$$corner/command; \
+	done
+	$(PYTHON) scripts/plot_datasheet.py build/datasheet doc/plots
 
 build/rtl/readout_ctrl.vvp: rtl/readout_ctrl.sv
 	@mkdir -p build/rtl

@@ -32,6 +32,11 @@ meas ac f3db when response=cutoff fall=1 from=100e6
 meas ac peak max response from=100e6 to=20e9
 let peaking = peak - gain_at_100m
 
+* Response for the datasheet plots
+set wr_singlescale
+set wr_vecnames
+wrdata ac_response.txt response
+
 if $biased
   echo "gain_db = $&gain_at_100m"
   let bw_ghz = f3db / 1e9
