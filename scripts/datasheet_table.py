@@ -55,7 +55,7 @@ class Value:
     value: float
     unit: str
     netlist: str
-    folder: Path
+    spec: Path
 
 
 # Configuration
@@ -93,10 +93,11 @@ def read_config(path, root="."):
 
 # Values
 
-def read_values(folder):
-    """Every line of a run folder's spec/values.csv (or of that file itself)."""
-    folder = Path(folder)
-    path = folder / "spec" / "values.csv" if folder.is_dir() else folder
+def read_values(place):
+    """Every line of a values.csv, given as a run folder, its spec folder or the file."""
+    place = Path(place)
+    path = place if not place.is_dir() else place / "values.csv" if (place / "values.csv").exists() else place / "spec" / "values.csv"
+    spec = path.parent
     try:
         with open(path, newline="") as stream:
             lines = list(csv.reader(stream))
@@ -121,14 +122,14 @@ def read_values(folder):
         corner = re.match(r"[^\s,]*", where)[0]
         if not row or not corner:
             raise TableError(f"{path}:{number}: no row or no corner")
-        values.append(Value(row, corner, where, value, unit, netlist, folder if folder.is_dir() else path.parent.parent))
+        values.append(Value(row, corner, where, value, unit, netlist, spec))
     return values
 
 
-def extracted_cells(folder, bench):
+def extracted_cells(spec, bench):
     """Cells simulated from their extracted layouts in a bench's runs, from its cells.spice files."""
     found = set()
-    for path in (Path(folder) / "spec" / bench).rglob("cells.spice"):
+    for path in (spec / bench).rglob("cells.spice"):
         found.update(EXTRACTED.findall(path.read_text()))
     return sorted(found)
 
@@ -146,7 +147,7 @@ def source(row, values):
         elif netlist == "schematic":
             bench = row.figure.split(".")[0]
             cells = sorted({cell for value in values if value.netlist == netlist
-                            for cell in extracted_cells(value.folder, bench)})
+                            for cell in extracted_cells(value.spec, bench)})
             words.append(f"{' and '.join(cells)} extracted, other blocks schematic" if cells else "schematic")
         else:
             raise TableError(f"row {row.name}: unknown netlist '{netlist}'")
@@ -214,7 +215,7 @@ def rst(table):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("folders", nargs="+", help="run folders of signoff (build/signoff/CONFIG), or values.csv files")
+    parser.add_argument("folders", nargs="+", help="run folders of signoff (build/signoff/CONFIG), their spec folders or values.csv files")
     parser.add_argument("--config", default="signoff/readout.toml")
     parser.add_argument("--root", default=".", help="the project's root, where included paths start")
     parser.add_argument("--output", help="the table file (default: standard output)")

@@ -17,6 +17,7 @@ try:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    import matplotlib.ticker
 except ImportError:
     waveform.fail("no matplotlib: install it with 'python3 -m pip install --user matplotlib'")
 
@@ -118,7 +119,7 @@ def gain(data, commit, out):
                       label=f"{run.corner}, {run.figure('bw_ghz'):.2f} GHz")
     axes.axhline(26, color="grey", linestyle="--")
     axes.axvline(1e9, color="grey", linestyle=":")
-    axes.text(1.2e6, 26.8, "26 dB min at 100 MHz", fontsize=8, color="dimgrey")
+    axes.text(1.2e8, 23.5, "26 dB min at 100 MHz", fontsize=8, color="dimgrey")
     axes.text(1.1e9, 2, "1 GHz min\n-3 dB point", fontsize=8, color="dimgrey")
     axes.set_xlim(1e6, 2e10)
     axes.set_ylim(0, 40)
@@ -170,7 +171,12 @@ def compression(data, commit, out):
     axes.plot([vin_point], [point], "s", color="tab:red", markersize=8,
               label=f"1 dB point, {point:.0f} mVppd out")
     axes.axhline(400, color="tab:red", linestyle=":")
-    axes.text(vin[0], 430, "400 mVppd min", fontsize=8, color="tab:red")
+    axes.text(vin[-1], 430, "400 mVppd min", fontsize=8, color="tab:red", ha="right")
+    axes.set_ylim(vout[0] / 2, vout.max() * 2)
+    for axis, ticks in ((axes.xaxis, [5, 10, 20, 50, 100, 200, 500]), (axes.yaxis, [200, 400, 1000, 2000])):
+        axis.set_ticks(ticks)
+        axis.set_major_formatter(matplotlib.ticker.FormatStrFormatter("%g"))
+        axis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axes.set_xlabel("Detector open-circuit voltage (mVpp)")
     axes.set_ylabel("Differential output (mVppd)")
     axes.legend(fontsize=8, loc="upper left")

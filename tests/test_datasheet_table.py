@@ -60,6 +60,13 @@ def test_every_row_at_every_corner(tmp_path):
     assert rows["powerdown"] == ["1 uA max", "not run", "0.03", "not run", "+0.97 uA", "configured netlist"]
 
 
+def test_spec_folder_and_file_read_alike(tmp_path):
+    folder = run_folder(tmp_path)
+    whole = table_rows(run(folder).stdout)
+    assert table_rows(run(folder / "spec").stdout) == whole
+    assert table_rows(run(folder / "spec" / "values.csv").stdout) == whole
+
+
 def test_row_with_no_value_is_not_run(tmp_path):
     rows = table_rows(run(run_folder(tmp_path)).stdout)
     assert rows["model_gain"] == ["1 dB max", "not run", "not run", "not run", "not run", ""]

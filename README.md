@@ -128,6 +128,7 @@ make            # typical-corner characterisation of the whole circuit, with its
 make test       # layouts, control-logic test, unit tests, then signoff run on each configuration
 make crossings  # each block's own bench at the four crossings, written to doc/crossings.rst
 make plots      # pictures of the drawn blocks in doc/
+make datasheet-plots  # signoff sim runs for the datasheet, plotted into doc/plots/
 .ci/run         # what CI runs: installs what the tests use, then make test
 ```
 
