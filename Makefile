@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 LAYOUTS := $(filter-out layout/devices.py,$(wildcard layout/*.py))
 GDS := $(patsubst layout/%.py,build/gds/%.gds,$(LAYOUTS))
 
-.PHONY: all characterise crossings rtl gds plots logic-test unit-test signoff test clean
+.PHONY: all characterise crossings rtl gds plots logic-test logic flow unit-test signoff test clean
 
 all: characterise
 
@@ -67,6 +67,13 @@ build/rtl/readout_ctrl_tb: rtl/readout_ctrl.sv tb/readout_ctrl_tb.sv
 
 logic-test: build/rtl/readout_ctrl_tb
 	vvp -n $<
+
+# The logic bench around the model and the reset test, and the flow, as signoff runs them
+logic:
+	sh tb/run_logic.sh
+
+flow:
+	flow/run.sh
 
 unit-test:
 	$(PYTHON) -m pytest -q tests
