@@ -94,6 +94,20 @@ module readout_reset_tb;
         // reset held while running, inputs unknown
         reset_from("reset while running", 4.2, 1'b1);
 
+        // release with cfg_enable high: en must wait for the synchroniser
+        rst_n = 1'b0;
+        clocks(2, "reset before a release with cfg_enable high", 1'b1);
+        @(negedge clk);
+        cfg_enable = 1'b1;
+        rst_n = 1'b1;
+        @(posedge clk);
+        #1 sample("first edge after a release with cfg_enable high", 1'b1);
+        clocks(3, "release with cfg_enable high", 1'b0);
+        if (en !== 1'b1) fail("en not high three clocks after a release with cfg_enable high");
+        @(negedge clk);
+        cfg_enable = 1'b0;
+        clocks(3, "power-down after a release with cfg_enable high", 1'b0);
+
         // release on a rising clock edge
         rst_n = 1'b0;
         @(posedge clk);

@@ -36,6 +36,10 @@ module readout_rules #(
     logic reset_seen = 1'b0;
     always @(negedge rst_n) reset_seen = 1'b1;
 
+    // the design leaves reset through a two-stage synchroniser
+    localparam int RELEASE_CLOCKS = 3;
+    int since_release = 0;
+
     task automatic fail(input string what);
         failures++;
         if (failures <= 20) $display("FAIL rule, cycle %0d, %0.2f ns: %s", cycle, $realtime, what);
@@ -48,10 +52,11 @@ module readout_rules #(
 
     always @(posedge clk) begin
         cycle++;
-        if (rst_n !== 1'b1 || reset_seen || unknown({cfg_enable, cfg_mode, en, en_idet, ready})) begin
+        since_release = (rst_n !== 1'b1 || reset_seen) ? 0 : since_release + 1;
+        reset_seen = 1'b0;
+        if (since_release < RELEASE_CLOCKS || unknown({cfg_enable, cfg_mode, en, en_idet, ready})) begin
             // reset is the reset test's
             known = 1'b0;
-            reset_seen = 1'b0;
         end else begin
             if (known) begin
                 since_en = (en && !en_before) ? 0 : since_en + 1;
@@ -61,6 +66,7 @@ module readout_rules #(
                 if (en_idet && !en) fail("en_idet high while en is low");
                 if (ready && !en) fail("ready high while en is low");
                 if (en && !en_before && !enable_before) fail("en rose without cfg_enable");
+                if (!en && enable_older && enable_before) fail("en low after two clocks of cfg_enable");
 
                 // ready
                 if (ready && !ready_before) begin

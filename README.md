@@ -149,6 +149,80 @@ tb_bias_gen.
 readout_ctrl (rtl/readout_ctrl.sv) drives en and en_idet from clk (50 MHz), rst_n, cfg_enable and cfg_mode,
 and raises ready 256 clocks (5.12 us) after en, or 16 clocks after any change of en_idet.
 
+## Control logic
+
+readout_ctrl sequences power-up and the detector mode. It resets with every output low. When cfg_enable rises,
+en is asserted on the next clock and a start wait of 240 clocks (4.8 us) lets the bias and the input network
+settle. At the end of that wait en_idet takes cfg_mode, and ready rises 16 clocks (320 ns) later, 256 clocks
+after en, once the input coupling has settled.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | 50 MHz |
+| rst_n | input | active low, asserted asynchronously, released through a two-stage synchroniser |
+| cfg_enable | input | synchronous to clk, powers the front end when high |
+| cfg_mode | input | synchronous to clk, 1 selects the current-driven mode |
+| en | output | to the front end's en |
+| en_idet | output | to the front end's en_idet |
+| ready | output | high while the output carries data in the selected mode |
+
+A change of cfg_mode while ready is high drops ready, switches en_idet on the same clock and raises ready 16
+clocks later. A change during the 16-clock wait switches en_idet again and restarts the count, and cfg_mode is
+not looked at during the start wait. Dropping cfg_enable clears ready and en_idet on the next clock and en one
+clock after that, so en_idet is never high while en is low.
+
+### Logic bench and reset test
+
+The logic bench (`make logic`, or `signoff sim signoff/readout.toml logic --corner tt`) runs tb/run_logic.sh,
+which builds three Icarus benches and prints `failures` (their failed checks together) and `unknown_outputs`.
+The rules of the sequence sit in tb/readout_rules.sv and are checked at every clock in all three. ready must
+never rise within 144 clocks of en, within 16 clocks of an en_idet edge or while en is low, and must rise with
+en_idet equal to cfg_mode as soon as both waits are over. en_idet must stay low while en is low, may follow
+cfg_mode only after the start wait, and must be low one clock after cfg_enable is; en must follow cfg_enable
+within two clocks either way.
+
+| Bench | What it does |
+|---|---|
+| tb/readout_tb.sv | readout_ctrl drives the real-number model (model/readout_model.sv with tests/cases/readout_model_tt.params). PRBS-7 at 1 Gb/s, with the incident amplitude set so that the detector's open-circuit swing is 2 mVpp in either mode. Power-up in open-drain mode, a change to current-driven mode, a second change at every clock of the 16-clock wait, power-down, power-up with cfg_mode changing at every clock of the start wait, a change back and power-down |
+| tb/readout_sweep_tb.sv | readout_ctrl alone. One cfg_mode change at every clock of the start wait and of the 16-clock wait, from either mode, a second change at every clock of a running 16-clock wait, and cfg_enable dropped at every clock of both waits. ready must rise exactly when due |
+| tb/readout_reset_tb.sv | Reset from unknown registers, with the clock held until the first reset so that no edge meets the unknown state, a reset shorter than a clock, a reset while running, a release with cfg_enable high and a release on a clock edge. Every output is sampled at every clock while reset is held and after its release, and each unknown one counts |
+
+The bench around the model slices every bit that is sent and sampled while ready is high, at the middle of the
+bit plus the chain's delay (the sum of the model's five pole time constants and half an edge, 0.23 ns with
+typical values). A bit is wrong when it is not beyond a quarter of the swing that 26 dB would give, on the
+correct side of the mean of its window, as in scripts/bits.py. The incident amplitude is computed from the
+parameter file the way benches/detector.spice and the model compute the responsivity, and is divided by
+1/(1 - Id/Isat) while en_idet is high.
+
+The per-clock sweep of the start wait runs without the model, because each start-up is 5.1 us of model time at
+10 ps steps (about 11 s in Icarus), and 516 of them would take over an hour and a half. The model run still
+covers every clock of the start wait, with cfg_mode changing on each of them, and every clock of the 16-clock
+wait with data checked after each.
+
+### Flow
+
+flow/run.sh runs the stock OpenROAD flow ($FLOW_HOME) on readout_ctrl for sky130hd, in a fresh WORK_HOME
+($SIGNOFF_DIR/flow under signoff, otherwise build/flow), on 2 cores (FLOW_CORES). flow/config.mk sets the slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, 0.1 ns setup and hold margins, the slang
+front end and a 70 by 70 um die, because the power stripes are 27 um apart. flow/readout_ctrl.sdc has the
+50 MHz clock, 0.2 ns of uncertainty and the 5% derate. cfg_enable and cfg_mode come from registers on the same
+clock elsewhere on the chip, so they get 6 ns of input delay at most and 0.5 ns at least, and the outputs get
+6 ns of output delay. rst_n is a false path, because it enters through the synchroniser.
+
+scripts/flow_figures.py reads the worst slack at each corner from flow/corner_slack.tcl's report, checks it
+against 6_report.json, and takes the route violations from the router's log, checked against 5_route_drc.rpt.
+A missing or unreadable report gives no figure.
+
+| Row | Limit | Figure | Bench |
+|---|---|---|---|
+| Setup slack, worst of slow and fast | 0 ns min | 11.49 | flow |
+| Hold slack, worst of slow and fast | 0 ns min | 0.095 | flow |
+| Route violations | 0 max | 0 | flow |
+
+These come from `signoff sim signoff/readout.toml flow --corner tt` on commit 6b6ef17, which took 2 min 33 s
+(3 min 2 s of CPU) on 2 cores. The worst setup path is at the slow corner and the worst hold path at the fast
+one. The synthesised block has 93 cells (1020 um^2).
+
 ## Drawn blocks
 
 The ft doubler and the gain stage are drawn with klayout.db by layout/ftd_stage.py and layout/gain_stage.py,
@@ -183,7 +257,8 @@ is a device in the extracted netlist, which is why the tails, cascodes and gate 
 | layout/ | klayout.db drawings of the drawn blocks and their device primitives |
 | benches/ | ngspice decks: whole-circuit benches, block benches, the detector model |
 | scripts/ | measurements (bit checker, compression fit, settling, noise contributors), the PRBS generator, the crossings report and the layout picture |
-| rtl/, tb/ | control logic and its sequence test |
+| rtl/, tb/ | control logic, its sequence test, the logic bench around the model and the reset test |
+| flow/ | the stock OpenROAD flow's configuration, constraints and run script for the control logic |
 | signoff/ | sign-off configurations, the locked limits copy, the pending list |
 | tests/ | unit tests of the scripts and of the detector model, test decks in tests/cases/, planted faults in tests/faults/ |
 | doc/ | design review, failure notes, crossings report, layout pictures |
