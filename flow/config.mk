@@ -18,11 +18,10 @@ export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-# Fixed floorplan, because the power stripes are 27 um apart and a core sized
-# from utilisation alone would be narrower than two of them
+# Fixed floorplan, with room for two of the 27 um power stripes each way
 export DIE_AREA = 0 0 70 70
 export CORE_AREA = 5 5 65 65
 export PLACE_DENSITY = 0.5
 
-# Worst slack at each corner, read by flow/run.sh
+# Worst slack at each corner, read by scripts/flow_figures.py
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_slack.tcl

@@ -41,8 +41,8 @@ module readout_tb;
 
     always #10 clk = ~clk;
 
-    task automatic fail(input string what);
-        failures++;
+    task automatic fail(input string what, input int count = 1);
+        failures += count;
         if (failures <= 20) $display("FAIL bench, %0.2f ns: %s", $realtime, what);
     endtask
 
@@ -176,7 +176,7 @@ module readout_tb;
         bits_wrong += wrong;
         $display("window %0d ending %0.1f ns: %0d bits, %0d wrong, mean %0.2f mV, least margin %0.2f mV over %0.2f mV",
                  windows, $realtime, window.size(), wrong, mean * 1e3, worst * 1e3, threshold * 1e3);
-        if (wrong != 0) fail($sformatf("%0d wrong bits in window %0d", wrong, windows));
+        if (wrong != 0) fail($sformatf("%0d wrong bits in window %0d", wrong, windows), wrong);
         window.delete();
         expected.delete();
     endtask

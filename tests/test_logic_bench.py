@@ -69,7 +69,7 @@ def test_small_swing_fails_every_bit(bench):
     done, counts = run(bench, FAILING_GAIN)
     assert done.returncode != 0
     assert counts["bits_wrong"] == counts["bits_counted"] > 0
-    assert counts["bench_failures"] > 0
+    assert counts["bench_failures"] == counts["bits_wrong"]
 
 
 def test_inverted_output_fails_every_bit(bench):

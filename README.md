@@ -113,8 +113,7 @@ stage is caught by LVS. The plan's first-cut target of 125 fF for the doubler's 
 for noise, as doc/failures.rst explains.
 
 CI (`.ci/run` in a fresh clone with an empty HOME) took 24 min 53 s on 8 cores for that commit. signoff/pending
-lists what is still open: the real-number model and its row, the logic bench and reset test around the model,
-the OpenROAD flow rows, and the planted faults that belong to those parts.
+lists what is still open: the real-number model, its row and its planted fault.
 
 ## Sign-off
 
@@ -178,7 +177,7 @@ which builds three Icarus benches and prints `failures` (their failed checks tog
 The rules of the sequence sit in tb/readout_rules.sv and are checked at every clock in all three. ready must
 never rise within 144 clocks of en, within 16 clocks of an en_idet edge or while en is low, and must rise with
 en_idet equal to cfg_mode as soon as both waits are over. en_idet must stay low while en is low, may follow
-cfg_mode only after the start wait, and must be low one clock after cfg_enable is; en must follow cfg_enable
+cfg_mode only after the start wait, and must be low one clock after cfg_enable is. en must follow cfg_enable
 within two clocks either way.
 
 | Bench | What it does |
@@ -188,11 +187,25 @@ within two clocks either way.
 | tb/readout_reset_tb.sv | Reset from unknown registers, with the clock held until the first reset so that no edge meets the unknown state, a reset shorter than a clock, a reset while running, a release with cfg_enable high and a release on a clock edge. Every output is sampled at every clock while reset is held and after its release, and each unknown one counts |
 
 The bench around the model slices every bit that is sent and sampled while ready is high, at the middle of the
-bit plus the chain's delay (the sum of the model's five pole time constants and half an edge, 0.23 ns with
-typical values). A bit is wrong when it is not beyond a quarter of the swing that 26 dB would give, on the
-correct side of the mean of its window, as in scripts/bits.py. The incident amplitude is computed from the
-parameter file the way benches/detector.spice and the model compute the responsivity, and is divided by
-1/(1 - Id/Isat) while en_idet is high.
+bit plus the chain's delay (the sum of the model's five pole time constants and half an edge, 0.17 ns with
+the typical parameters). A bit is wrong when it is not beyond a quarter of the swing that 26 dB would give, on the
+correct side of the mean of its window, as in scripts/bits.py, and each wrong bit counts as a failed check. The incident amplitude is computed from the
+parameter file the way benches/detector.spice and the model compute the responsivity, and is scaled by
+(1 - Id/Isat) while en_idet is high to cancel the higher responsivity of the current-driven mode.
+
+| Row | Limit | Figure | Bench |
+|---|---|---|---|
+| Failed checks of the logic bench | 0 max | 0 | logic |
+| Unknown outputs after reset | 0 max | 0 | logic |
+
+These come from `signoff sim signoff/readout.toml logic --corner tt`, with model/readout_model.sv and
+tests/cases/readout_model_tt.params taken from the model's branch before their merge. The run took 54 s of CPU,
+47 s of it in the bench around the model, and counted 2080 bits, none wrong, with at least 16 mV of margin over
+the 9.98 mV threshold. In a shorter run of the first three windows, moving the slicing point 0.2 ns either way
+left every bit right, and moving it 0.4 ns later gave one wrong bit in two of them. The planted fault
+tests/faults/ready_early_after_mode_change.patch, which raises ready one clock early after a mode change in the
+running state, gives 15 failed checks (7 in the bench around the model, 8 in the sweep), though every bit is
+still right, because the model's chain has settled by then.
 
 The per-clock sweep of the start wait runs without the model, because each start-up is 5.1 us of model time at
 10 ps steps (about 11 s in Icarus), and 516 of them would take over an hour and a half. The model run still
