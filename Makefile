@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 LAYOUTS := $(filter-out layout/devices.py,$(wildcard layout/*.py))
 GDS := $(patsubst layout/%.py,build/gds/%.gds,$(LAYOUTS))
 
-.PHONY: all characterise crossings rtl gds plots logic-test unit-test signoff test clean
+.PHONY: all characterise crossings rtl gds plots logic-test unit-test signoff test clean model-params model-ber model-eye
 
 all: characterise
 
@@ -56,6 +56,15 @@ plots: $(patsubst build/gds/%.gds,doc/%_layout.png,$(GDS))
 
 doc/%_layout.png: build/gds/%.gds scripts/plot_layout.py
 	$(PYTHON_EXE) scripts/plot_layout.py $< $@
+
+# Real-number model: a typical-corner parameter file for other benches, and long records outside CI
+MODEL_RUN := build/signoff/readout.sim.model/spec/model/tt
+
+model-params:
+	signoff sim signoff/readout.toml model --corner tt
+	@test -s $(MODEL_RUN)/readout_model.params || { echo "no parameter file in $(MODEL_RUN)"; exit 1; }
+	{ echo "# Written by 'signoff sim signoff/readout.toml model --corner tt' (scripts/model_bench.py) at commit $$(git describe --always --dirty)"; \
+	  cat $(MODEL_RUN)/readout_model.params; } > tests/cases/readout_model_tt.params
 
 build/rtl/readout_ctrl.vvp: rtl/readout_ctrl.sv
 	@mkdir -p build/rtl
