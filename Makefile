@@ -66,6 +66,15 @@ model-params:
 	{ echo "# Written by 'signoff sim signoff/readout.toml model --corner tt' (scripts/model_bench.py) at commit $$(git describe --always --dirty)"; \
 	  cat $(MODEL_RUN)/readout_model.params; } > tests/cases/readout_model_tt.params
 
+model-ber:
+	signoff sim signoff/readout.toml model --corner tt
+	$(PYTHON) scripts/model_records.py ber --params $(MODEL_RUN)/readout_model.params --out doc/model_ber.rst --command "make model-ber"
+
+model-eye:
+	signoff sim signoff/readout.toml model --corner tt
+	$(PYTHON) scripts/model_records.py eye --params $(MODEL_RUN)/readout_model.params --out doc/model_eye.rst \
+	  --picture doc/model_eye.png --bits 8000 --command "make model-eye"
+
 build/rtl/readout_ctrl.vvp: rtl/readout_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<

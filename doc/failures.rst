@@ -314,3 +314,30 @@ the same figures as the former limits on the schematics. The compression bench
 steps its tone every 30 ns at a 100 ps limit, within about 1% of its former
 figures, and the wake bench's supply ramp and enable come 0.9 us earlier. CI
 then took 24 min 53 s on 8 cores.
+
+Model stepping slowed by name lookups
+-------------------------------------
+
+The first model looked every parameter up by name at each 10 ps step and ran at
+about 2,400 steps a second in Icarus, so 2 us of model time took 83 s. The
+values are now copied to plain variables once the file has been read, and the
+model runs at about 55,000 steps a second.
+
+Parameter file name not passed on in Icarus
+-------------------------------------------
+
+Icarus 13 stops with "Unable to bind variable" when an instance passes a string
+parameter on from a parameter of its parent, so a testbench could not hand its
+own PARAMS to the model. The model's testbenches give the file name through a
+macro (MODEL_PARAMS) instead, which the model takes as a literal.
+
+Compression sweep of the chain needing gmin stepping at every point
+-------------------------------------------------------------------
+
+A DC sweep of the differential input of the gain stages, with bias_gen and the
+doubler in the deck, fell back to gmin stepping at every point, and 25 points
+took 73 s. A slow transient ramp over the same span (240 ns) takes 13 s and gives
+875 mVppd of output compression at tt, against 889 from the compression bench.
+Without the doubler in that deck the supply current fell to 9.8 mA at slow_hot,
+under the 11 mA guard, so the doubler stays in it with its outputs on their wire
+loads.

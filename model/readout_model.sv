@@ -4,7 +4,10 @@
 // softplus channel, loaded by the readout's input impedance, and the drain current that the
 // readout delivers adds its Id*Rch step at det. The signal then passes the input coupling,
 // one gain and one pole per block, the interstage coupling and a tanh limit at the output.
-// Icarus takes the real ports as plain "input real" and "output real".
+// The parameter file comes from block runs at one corner (scripts/model_bench.py).
+//
+// Icarus 13 takes the real ports as written. It cannot pass a string parameter on from another
+// parameter, so an instance gives PARAMS as a literal or through a macro.
 `timescale 1ps / 1ps
 
 module readout_model #(parameter string PARAMS = "readout_model.params", parameter int SEED = 1)
@@ -170,8 +173,8 @@ module readout_model #(parameter string PARAMS = "readout_model.params", paramet
     outn = 0.0;
   end
 
+  // one step every 10 ps, after the parameter file has been read at time 0
   always #10 begin
-
     // bias start-up
     if (en === 1'b1) bias += (1.0 - bias) * bias_rate;
     else bias = 0.0;

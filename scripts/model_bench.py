@@ -9,6 +9,7 @@ runs at 100 MHz and with a long pulse, so that the two can be compared.
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -481,11 +482,12 @@ xdetector det stim voc ratio detector vg={{vgdet}}
 xbias vdd 0 en ib_det ib_ftd ib_g1 ib_g2 ib_g3 ib_sf vb vcm bias_gen
 xdet vdd 0 en_idet ib_det det gate vbq det_bias
 
-* The doubler is left out, because a DC sweep with it needs gmin stepping at every point.
-* Its mirror input is held by a diode of the doubler's own size instead.
-xftd_diode ib_ftd ib_ftd 0 0 sky130_fd_pr__nfet_01v8 L=0.35 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xftd vdd 0 ib_ftd gate vb vbq vcm f1p f1n ftd_stage
+cw_f1p f1p 0 8f
+cw_f1n f1n 0 8f
 
-* the doubler's output network as the source, 102 ohm from vcm plus a slow ramp
+* The doubler's outputs keep only their wire loads, and the first gain stage is driven
+* as the doubler's output network drives it, 102 ohm from vcm, with a slow ramp on top.
 vdiff diff 0 pwl(0 {-LIMIT_SPAN:g} {LIMIT_RAMP:g} {LIMIT_SPAN:g})
 bsource_p srcp 0 v = v(vcm) + v(diff) / 2
 bsource_n srcn 0 v = v(vcm) - v(diff) / 2
@@ -589,7 +591,9 @@ echo "meas circuit_phase $&phase"
 tran 10p {DROOP_END:g} 0 50p
 meas tran isupply_tran avg i(vdd) from=0 to={DROOP_END:g}
 let isupply_tran_ma = -isupply_tran * 1e3
+let tran_biased = isupply_tran_ma gt isupply_min * 1e3
 echo "meas isupply_tran_ma $&isupply_tran_ma"
+echo "meas tran_biased $&tran_biased"
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
@@ -686,21 +690,24 @@ def compile_model(binary, params_path, seed, root=None):
         raise BenchError(f"iverilog failed: {done.stderr.strip()}")
 
 
-MODEL_LEAD = 2e-6
+def model_lead(values):
+    """Time for the model's bias and both coupling corners to settle, at least 2 us."""
+    return max(2e-6, 10 * values["bias_tau"], 10 / (2 * math.pi * min(values["in_hp_hz"], values["stage_hp_hz"])))
 
 
 def model_gain(setting, params_path, values):
+    lead = model_lead(values)
     amplitude = incident_scale(LINK_SWING, values) / 2
     time, wave = model_run(setting, params_path, "model_sine", [
         "+mode=sine", f"+amplitude={amplitude:.6e}", f"+frequency={REFERENCE_HZ:g}",
-        f"+from_ps={int(MODEL_LEAD * 1e12)}", f"+stop_ps={int((MODEL_LEAD + 0.3e-6) * 1e12)}"])
-    return gain_db(time, wave["voc"], wave["vout"], REFERENCE_HZ, MODEL_LEAD, MODEL_LEAD + 0.3e-6)
+        f"+from_ps={int(lead * 1e12)}", f"+stop_ps={int((lead + 0.3e-6) * 1e12)}"])
+    return gain_db(time, wave["voc"], wave["vout"], REFERENCE_HZ, lead, lead + 0.3e-6)
 
 
 def model_droop(setting, params_path, values):
     bits_file = setting.folder / "droop_bits.txt"
     bits_file.write_text("0\n" + "1\n" * (DROOP_BITS + 2))
-    edge = MODEL_LEAD
+    edge = model_lead(values)
     time, wave = model_run(setting, params_path, "model_droop", [
         "+mode=bits", f"+bits={bits_file}", f"+amplitude={incident_scale(LINK_SWING, values):.6e}",
         f"+lead_ps={int((edge - BIT_NS * 1e-9) * 1e12)}", f"+bit_ps={int(BIT_NS * 1000)}",
@@ -727,9 +734,10 @@ def main():
             f"The parameters of readout_model.params at {setting.corner} without noise, for the long pulse"])
         model_droop_pct, model_step = model_droop(setting, quiet_path, values)
 
-        found = run_deck(setting, "circuit", circuit_deck(setting), ["circuit_gain_db", "isupply_tran_ma"])
-        if found["isupply_tran_ma"] < 11.0:
-            raise BenchError("the transistor chain's supply current in the transient is below isupply_min")
+        found = run_deck(setting, "circuit", circuit_deck(setting), ["circuit_gain_db", "isupply_tran_ma", "tran_biased"])
+        if found["tran_biased"] != 1:
+            raise BenchError(f"the transistor chain draws {found['isupply_tran_ma']:.3f} mA in the transient, "
+                             "below isupply_min; no figure is printed")
         time, wave = read_columns(setting.folder / "circuit_droop.txt", ["vout", "voc"])
         circuit_droop_pct, circuit_step = droop(time, wave["vout"], DROOP_EDGE)
     except BenchError as error:
@@ -744,6 +752,8 @@ def main():
     print(f"model_gain_db = {model_db:.3f}")
     print(f"circuit_gain_db = {found['circuit_gain_db']:.3f}")
     print(f"gain_error_db = {abs(model_db - found['circuit_gain_db']):.3f}")
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"CPU time of the bench {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f} s")
 
 
 if __name__ == "__main__":

@@ -14,8 +14,8 @@ module model_tb;
 
   real incident = 0.0;
   real outp, outn;
-  logic en = 1'b1;
-  logic en_idet = 1'b1;
+  logic en = 1'b0;
+  logic en_idet = 1'b0;
 
   readout_model #(.PARAMS(`MODEL_PARAMS), .SEED(`MODEL_SEED)) dut (
     .incident(incident), .en(en), .en_idet(en_idet), .outp(outp), .outn(outn));
@@ -23,7 +23,7 @@ module model_tb;
   // settings
   string mode, wave, bits_file;
   real amplitude, frequency, offset;
-  longint bit_ps, edge_ps, lead_ps, from_ps, stop_ps, every;
+  longint bit_ps, edge_ps, lead_ps, from_ps, stop_ps, every, enable_ps, idet_ps;
   byte bits [$];
 
   real level, previous, share;
@@ -38,6 +38,8 @@ module model_tb;
     if (!$value$plusargs("from_ps=%d", from_ps)) from_ps = 0;
     if (!$value$plusargs("every=%d", every)) every = 1;
     if (!$value$plusargs("offset=%f", offset)) offset = 0.0;
+    if (!$value$plusargs("enable_ps=%d", enable_ps)) enable_ps = 0;
+    if (!$value$plusargs("idet_ps=%d", idet_ps)) idet_ps = enable_ps;
 
     if (mode == "sine") begin
       if (!$value$plusargs("frequency=%f", frequency)) $fatal(1, "model_tb: +frequency is needed");
@@ -62,7 +64,11 @@ module model_tb;
 
     handle = $fopen(wave, "w");
     if (handle == 0) $fatal(1, "model_tb: cannot write %s", wave);
-    $fdisplay(handle, "time vin voc vout");
+    $fdisplay(handle, "time vin voc vout vcm");
+
+    // enables
+    #(enable_ps) en = 1'b1;
+    #(idet_ps - enable_ps) en_idet = 1'b1;
   end
 
   // stimulus, set between the model's steps so that the order of events does not matter
@@ -96,7 +102,7 @@ module model_tb;
     #5;
     forever begin
       if ($time >= from_ps && (($time - 5) / 10) % every == 0)
-        $fdisplay(handle, "%.5e %.6e %.6e %.6e", $time * 1e-12, incident, dut.voc, outp - outn);
+        $fdisplay(handle, "%.5e %.6e %.6e %.6e %.6e", $time * 1e-12, incident, dut.voc, outp - outn, 0.5 * (outp + outn));
       if ($time >= stop_ps) begin
         $fclose(handle);
         $finish;

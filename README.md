@@ -116,6 +116,17 @@ CI (`.ci/run` in a fresh clone with an empty HOME) took 24 min 53 s on 8 cores f
 lists what is still open: the real-number model and its row, the logic bench and reset test around the model,
 the OpenROAD flow rows, and the planted faults that belong to those parts.
 
+## Model
+
+model/readout_model.sv is a real-number SystemVerilog model of the detector and the chain for Icarus,
+stepped every 10 ps. It carries the bench detector's equations, the loading by the readout's input
+impedance, the input and interstage high-pass corners, one gain and pole per block, seeded input noise,
+a tanh limit and the bias start-up, with every value read from a parameter file. The model bench
+(`signoff sim signoff/readout.toml model --corner tt`, scripts/model_bench.py) writes that file from block
+runs at the corner, then compares the model's gain at 100 MHz and its long-pulse droop with the
+transistor chain's. `make model-params` copies the typical-corner file to tests/cases/readout_model_tt.params,
+and `make model-ber` and `make model-eye` write the model's bit errors and eye to doc/.
+
 ## Sign-off
 
 `signoff` is the project's sign-off command, installed on the machine and needed by the tests. It runs the
