@@ -337,7 +337,9 @@ def read_columns(path, names):
 
 def kit_buffer(folder):
     """Copy of the kit's buf_2 subckt alone, for the enables."""
-    source = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS
+    if not os.environ.get("PDK_ROOT"):
+        raise BenchError("PDK_ROOT is not set, so the kit's buffer cannot be found")
+    source = Path(os.environ["PDK_ROOT"]) / KIT_CELLS
     try:
         text = source.read_text()
     except OSError as error:
@@ -486,8 +488,8 @@ xftd vdd 0 ib_ftd gate vb vbq vcm f1p f1n ftd_stage
 cw_f1p f1p 0 8f
 cw_f1n f1n 0 8f
 
-* The doubler's outputs keep only their wire loads, and the first gain stage is driven
-* as the doubler's output network drives it, 102 ohm from vcm, with a slow ramp on top.
+* The doubler's outputs keep only their wire loads. The first gain stage is driven around
+* vcm through 102 ohm, about the doubler's load, with a slow differential ramp.
 vdiff diff 0 pwl(0 {-LIMIT_SPAN:g} {LIMIT_RAMP:g} {LIMIT_SPAN:g})
 bsource_p srcp 0 v = v(vcm) + v(diff) / 2
 bsource_n srcn 0 v = v(vcm) - v(diff) / 2
