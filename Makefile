@@ -73,7 +73,7 @@ model-ber:
 model-eye:
 	signoff sim signoff/readout.toml model --corner tt
 	$(PYTHON) scripts/model_records.py eye --params $(MODEL_RUN)/readout_model.params --out doc/model_eye.rst \
-	  --picture doc/model_eye.png --bits 8000 --command "make model-eye"
+	  --picture doc/model_eye.png --command "make model-eye"
 
 build/rtl/readout_ctrl.vvp: rtl/readout_ctrl.sv
 	@mkdir -p build/rtl

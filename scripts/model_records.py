@@ -52,6 +52,25 @@ def limit_runs(bits, longest):
     return out
 
 
+def stretch_runs(bits, longest, shortest=13):
+    """The bits with every run of shortest or more equal bits stretched to longest."""
+    out, run = [], []
+    for bit in bits + [None]:
+        if run and bit != run[0]:
+            out += run if len(run) < shortest else [run[0]] * max(longest, len(run))
+            run = []
+        if bit is not None:
+            run.append(bit)
+    return out
+
+
+def pattern(bits, longest):
+    """PRBS bits whose longest run is longest: runs cut above it, or the longest runs stretched to it."""
+    if longest <= longest_run(bits):
+        return limit_runs(bits, longest)
+    return stretch_runs(bits, longest)
+
+
 def longest_run(bits):
     longest = run = 1
     for previous, bit in zip(bits, bits[1:]):
@@ -69,12 +88,15 @@ def samples(time, vout, bits, start, delay, bit=BIT_PS * 1e-12):
 
 
 def best_delay(time, vout, bits, start, bit=BIT_PS * 1e-12, steps=50):
-    """Sampling delay within two bits of the centre that opens the eye most (ones' least less zeros' most)."""
+    """Sampling delay from half a bit before the centre to 1.5 bits after it that opens the eye most.
+
+    The opening is the least sample of the ones less the largest of the zeros.
+    """
     expected = np.array(bits)
     if expected.min() == expected.max():
         raise bench.BenchError("the counted bits hold only ones or only zeros")
     best, best_opening = None, -math.inf
-    for delay in np.arange(0, 2 * bit, bit / steps):
+    for delay in np.arange(-bit / 2, 1.5 * bit, bit / steps):
         values = samples(time, vout, bits, start, delay, bit)
         opening = values[expected == 1].min() - values[expected == 0].max()
         if opening > best_opening:
@@ -148,7 +170,7 @@ def eye(params, quiet, folder, runs, bit_count, skip, swing_mvpp, workers):
     source = prbs15(bit_count)
 
     def one(longest):
-        bits = limit_runs(source, longest)
+        bits = pattern(source, longest)
         time, vout, start = run_bits(binary, folder, f"eye_{longest}", bits, amplitude)
         counted = bits[skip:]
         delay, opening = best_delay(time, vout, counted, start + skip * BIT_PS * 1e-12)
@@ -162,7 +184,7 @@ def eye_traces(params, folder, longest, bit_count, skip, swing_mvpp, delay):
     """Two-bit traces of the model with noise, centred on the sampling instant."""
     values = bench.read_params(params)
     binary = compile_tb(params, 1, folder)
-    bits = limit_runs(prbs15(bit_count), longest)
+    bits = pattern(prbs15(bit_count), longest)
     time, vout, start = run_bits(binary, folder, f"eye_plot_{longest}", bits,
                                  bench.incident_scale(swing_mvpp * 1e-3, values))
     bit = BIT_PS * 1e-12
@@ -183,9 +205,13 @@ def plot_eye(path, offsets, traces, threshold, title):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    from matplotlib.collections import LineCollection
+
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    for trace in traces:
-        axes.plot(offsets * 1e12, trace * 1e3, color="tab:blue", alpha=0.03, linewidth=0.8)
+    lines = [np.column_stack([offsets * 1e12, trace * 1e3]) for trace in traces]
+    axes.add_collection(LineCollection(lines, colors="tab:blue", alpha=0.02, linewidths=0.6))
+    axes.set_xlim(offsets[0] * 1e12, offsets[-1] * 1e12)
+    axes.set_ylim(1.1e3 * traces.min(), 1.1e3 * traces.max())
     for level in (threshold, -threshold):
         axes.axhline(level * 1e3, color="tab:red", linewidth=0.8, linestyle="--")
     axes.axvline(0, color="gray", linewidth=0.6)
@@ -233,9 +259,10 @@ def eye_report(rows, origin, command, swing_mvpp, threshold, longest_open, pictu
         "Model eye against run length",
         "============================",
         "",
-        f"The model ran PRBS-15 at 1 Gb/s and {swing_mvpp:g} mVpp at the detector, with a transition forced",
-        "after every run of the given length, and without noise, so that the opening is set by the",
-        "input and interstage high-pass corners alone. The opening is the least sample of the ones less",
+        f"The model ran PRBS-15 at 1 Gb/s and {swing_mvpp:g} mVpp at the detector without noise, so that the",
+        "opening is set by the input and interstage high-pass corners alone. For a longest run of 15 bits",
+        "or less a transition was forced after every run of that length, and for longer ones every run",
+        "of 13 bits or more was stretched to it. The opening is the least sample of the ones less",
         "the largest of the zeros at the best delay. An eye counts as open when the opening is at least",
         f"twice the link bit checker's threshold, {2 * threshold * 1e3:.1f} mV here (a quarter of the",
         "swing that 26 dB would give, on each side of the mean).",
@@ -295,7 +322,8 @@ def main(argv=None):
             values = bench.read_params(args.params)
             bench.write_params(quiet, {**values, "noise_density": 0.0}, [origin + ", without noise"])
             threshold = args.swing * 1e-3 * 10 ** (REFERENCE_GAIN_DB / 20) / 4
-            rows = eye(args.params, quiet, folder, list(range(2, 16)), args.bits, args.skip, args.swing, args.workers)
+            runs = [2, 3, 4, 5, 6, 8, 10, 12, 15, 20, 24, 28, 32]
+            rows = eye(args.params, quiet, folder, runs, args.bits, args.skip, args.swing, args.workers)
             for longest, delay, opening in rows:
                 print(f"longest run {longest}: opening {opening * 1e3:.2f} mV at {delay * 1e12:.0f} ps")
             open_runs = [longest for longest, _, opening in rows if opening >= 2 * threshold]
@@ -303,8 +331,7 @@ def main(argv=None):
             picture = Path(args.picture)
             if longest_open is not None:
                 delay = next(delay for longest, delay, _ in rows if longest == longest_open)
-                offsets, traces = eye_traces(args.params, folder, longest_open, min(args.bits, 4000), args.skip,
-                                             args.swing, delay)
+                offsets, traces = eye_traces(args.params, folder, longest_open, args.bits, args.skip, args.swing, delay)
                 plot_eye(picture, offsets, traces, threshold,
                          f"Model eye, runs up to {longest_open} bits, {args.swing:g} mVpp at the detector ({origin.split(',')[0]})")
             Path(args.out).write_text(eye_report(rows, origin, command, args.swing, threshold, longest_open,

@@ -390,3 +390,14 @@ def test_reports_name_their_failures():
     text = records.eye_report([(3, 0.3e-9, 0.05), (9, 0.3e-9, 0.001)], "tt run", "make model-eye", 2.0, 0.01, 3, "eye.png")
     assert "| 3            | 50.00            | yes" in text and "| 9            | 1.00             | no" in text
     assert "The longest run that keeps the eye open is 3 bits." in text
+
+
+def test_stretched_runs():
+    bits = records.prbs15(32767)
+    for longest in (20, 32):
+        stretched = records.pattern(bits, longest)
+        assert records.longest_run(stretched) == longest
+        # runs of 12 bits or less are kept
+        assert len(stretched) == len(bits) + sum(longest - length for length in (13, 13, 14, 15))
+    assert records.pattern(bits, 8) == records.limit_runs(bits, 8)
+    assert records.stretch_runs([0, 1, 1, 1, 0], 5, shortest=3) == [0, 1, 1, 1, 1, 1, 0]
