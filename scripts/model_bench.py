@@ -307,7 +307,8 @@ def ngspice(deck, folder, log_name):
     for line in text.splitlines():
         lowered = line.lower()
         if lowered.startswith("error") or "simulation interrupted" in lowered or "fatal" in lowered \
-                or "timestep too small" in lowered or "no such vector" in lowered:
+                or "timestep too small" in lowered or "no such vector" in lowered \
+                or ("meas" in lowered and "fail" in lowered):
             raise BenchError(f"ngspice on {deck.name}: {line.strip()}, see {log}")
     return text
 

@@ -38,6 +38,11 @@ def prbs15(length, seed=0x7FFF):
     return bits
 
 
+def prbs15_centred(length):
+    """PRBS-15 from half a period in, so that the longest runs, which follow the all-ones state, fall mid-record."""
+    return prbs15(16384 + length)[16384:]
+
+
 def limit_runs(bits, longest):
     """The bits with a transition forced after every run of longest equal bits."""
     out, run = [], 0
@@ -148,7 +153,7 @@ def params_origin(path):
 def ber(params, folder, swings_mvpp, bit_count, skip, seed, workers):
     values = bench.read_params(params)
     binary = compile_tb(params, seed, folder)
-    bits = prbs15(bit_count)
+    bits = prbs15_centred(bit_count)
 
     def one(swing):
         amplitude = bench.incident_scale(swing * 1e-3, values)
@@ -167,7 +172,7 @@ def eye(params, quiet, folder, runs, bit_count, skip, swing_mvpp, workers):
     binary = compile_tb(quiet, 1, folder)
     values = bench.read_params(params)
     amplitude = bench.incident_scale(swing_mvpp * 1e-3, values)
-    source = prbs15(bit_count)
+    source = prbs15_centred(bit_count)
 
     def one(longest):
         bits = pattern(source, longest)
@@ -184,7 +189,7 @@ def eye_traces(params, folder, longest, bit_count, skip, swing_mvpp, delay):
     """Two-bit traces of the model with noise, centred on the sampling instant."""
     values = bench.read_params(params)
     binary = compile_tb(params, 1, folder)
-    bits = pattern(prbs15(bit_count), longest)
+    bits = pattern(prbs15_centred(bit_count), longest)
     time, vout, start = run_bits(binary, folder, f"eye_plot_{longest}", bits,
                                  bench.incident_scale(swing_mvpp * 1e-3, values))
     bit = BIT_PS * 1e-12

@@ -401,3 +401,19 @@ def test_stretched_runs():
         assert len(stretched) == len(bits) + sum(longest - length for length in (13, 13, 14, 15))
     assert records.pattern(bits, 8) == records.limit_runs(bits, 8)
     assert records.stretch_runs([0, 1, 1, 1, 0], 5, shortest=3) == [0, 1, 1, 1, 1, 1, 0]
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="")
+def test_ngspice_failed_measure_fails(tmp_path):
+    deck = tmp_path / "meas.spice"
+    deck.write_text("* failed measure\nr1 a 0 1k\nv1 a 0 pulse(0 1 1n 1n 1n 5n 20n)\n.control\ntran 0.1n 10n\n"
+                    "meas tran never when v(a)=5 rise=1\n.endc\n.end\n")
+    with pytest.raises(bench.BenchError):
+        bench.ngspice(deck, tmp_path, "meas.log")
+
+
+def test_centred_prbs15_holds_its_longest_runs_mid_record():
+    bits = records.prbs15_centred(32767)
+    assert sorted(bits) == sorted(records.prbs15(32767))
+    assert records.longest_run(bits[500:]) == 15
+    assert records.longest_run(bits[:16000]) < 13
