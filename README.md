@@ -125,7 +125,8 @@ a tanh limit and the bias start-up, with every value read from a parameter file.
 (`signoff sim signoff/readout.toml model --corner tt`, scripts/model_bench.py) writes that file from block
 runs at the corner, then compares the model's gain at 100 MHz and its long-pulse droop with the
 transistor chain's. `make model-params` copies the typical-corner file to tests/cases/readout_model_tt.params,
-and `make model-ber` and `make model-eye` write the model's bit errors and eye to doc/.
+and `make model-ber` and `make model-eye` write the model's bit errors and eye to doc/. doc/model.rst
+describes the model, its parameter file and the bench's figures at the four corners.
 
 ## Sign-off
 
