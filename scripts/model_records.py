@@ -212,9 +212,11 @@ def plot_eye(path, offsets, traces, threshold, title):
 
     from matplotlib.collections import LineCollection
 
+    # an even subset of the traces, since tens of thousands of them fill the picture solid
+    chosen = traces[:: max(1, len(traces) // 2000)]
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    lines = [np.column_stack([offsets * 1e12, trace * 1e3]) for trace in traces]
-    axes.add_collection(LineCollection(lines, colors="tab:blue", alpha=0.02, linewidths=0.6))
+    lines = [np.column_stack([offsets * 1e12, trace * 1e3]) for trace in chosen]
+    axes.add_collection(LineCollection(lines, colors="tab:blue", alpha=0.05, linewidths=0.5))
     axes.set_xlim(offsets[0] * 1e12, offsets[-1] * 1e12)
     axes.set_ylim(1.1e3 * traces.min(), 1.1e3 * traces.max())
     for level in (threshold, -threshold):
@@ -337,8 +339,9 @@ def main(argv=None):
             if longest_open is not None:
                 delay = next(delay for longest, delay, _ in rows if longest == longest_open)
                 offsets, traces = eye_traces(args.params, folder, longest_open, args.bits, args.skip, args.swing, delay)
+                corner = origin.split(" at ")[1].split(",")[0] if " at " in origin else "unknown corner"
                 plot_eye(picture, offsets, traces, threshold,
-                         f"Model eye, runs up to {longest_open} bits, {args.swing:g} mVpp at the detector ({origin.split(',')[0]})")
+                         f"Model at {corner}, runs up to {longest_open} bits, {args.swing:g} mVpp at the detector")
             Path(args.out).write_text(eye_report(rows, origin, command, args.swing, threshold, longest_open,
                                                  picture.name))
     except (bench.BenchError, ValueError, OSError) as error:
