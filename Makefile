@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 LAYOUTS := $(filter-out layout/devices.py,$(wildcard layout/*.py))
 GDS := $(patsubst layout/%.py,build/gds/%.gds,$(LAYOUTS))
 
-.PHONY: all characterise crossings rtl gds plots datasheet-plots logic-test logic flow unit-test signoff test clean
+.PHONY: all characterise crossings rtl gds plots datasheet-plots logic-test logic flow model-params model-ber model-eye unit-test signoff test clean
 
 all: characterise
 
@@ -75,6 +75,24 @@ datasheet-plots:
 	  echo "$$command" > build/datasheet/$$bench.$$corner/command; \
 	done
 	$(PYTHON) scripts/plot_datasheet.py build/datasheet doc/plots
+
+# Real-number model: a typical-corner parameter file for other benches, and long records outside CI
+MODEL_RUN := build/signoff/readout.sim.model/spec/model/tt
+
+model-params:
+	signoff sim signoff/readout.toml model --corner tt
+	@test -s $(MODEL_RUN)/readout_model.params || { echo "no parameter file in $(MODEL_RUN)"; exit 1; }
+	{ echo "# Written by 'signoff sim signoff/readout.toml model --corner tt' (scripts/model_bench.py) at commit $$(git describe --always --dirty)"; \
+	  cat $(MODEL_RUN)/readout_model.params; } > tests/cases/readout_model_tt.params
+
+model-ber:
+	signoff sim signoff/readout.toml model --corner tt
+	$(PYTHON) scripts/model_records.py ber --params $(MODEL_RUN)/readout_model.params --out doc/model_ber.rst --command "make model-ber"
+
+model-eye:
+	signoff sim signoff/readout.toml model --corner tt
+	$(PYTHON) scripts/model_records.py eye --params $(MODEL_RUN)/readout_model.params --out doc/model_eye.rst \
+	  --picture doc/model_eye.png --command "make model-eye"
 
 build/rtl/readout_ctrl.vvp: rtl/readout_ctrl.sv
 	@mkdir -p build/rtl
