@@ -232,3 +232,13 @@ fresh parameter file, then run scripts/model_records.py, which writes
 doc/model_ber.rst (bit errors against detector swing over PRBS-15) and
 doc/model_eye.rst with doc/model_eye.png (the eye against the longest run of
 equal bits). Each report names the command and the parameter file's run.
+
+At tt the model received 1 bit of 32,267 wrong at 2 mVpp, 70 at 1 mVpp and
+11,715 at 0.1 mVpp. At 2 mVpp the ones and zeros stay apart (an opening of
+7.8 mV with noise), so the one error comes from the eye's centre moving off the
+zero slicer after the long runs of PRBS-15. The link row, which uses PRBS-7
+(runs of 7 bits at most) and no noise, counts no error at 2 mVpp. Without noise
+the eye stays open by the link checker's measure for runs of up to 15 bits
+(21.1 mV against 20 mV), keeps 6.1 mV at 20 bits and closes at 24. This agrees
+with the design review ("Noted for the datasheet and the model, not a fault"):
+the link chip needs a DC-balanced code.
