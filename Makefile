@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 LAYOUTS := $(filter-out layout/devices.py,$(wildcard layout/*.py))
 GDS := $(patsubst layout/%.py,build/gds/%.gds,$(LAYOUTS))
 
-.PHONY: all characterise crossings rtl gds plots datasheet-plots logic-test logic flow model-params model-ber model-eye unit-test signoff test clean
+.PHONY: all characterise crossings rtl gds plots datasheet-plots logic-test logic flow model-params model-ber model-eye unit-test signoff pending test clean
 
 all: characterise
 
@@ -121,7 +121,12 @@ signoff: rtl gds
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-test: rtl gds logic-test unit-test signoff
+test: rtl gds logic-test unit-test pending signoff
+
+# What is still open; signoff run marks these rows open rather than failed
+pending:
+	@echo "== signoff/pending"
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "nothing is pending"; fi
 
 clean:
 	rm -rf build
