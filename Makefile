@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 LAYOUTS := $(filter-out layout/devices.py,$(wildcard layout/*.py))
 GDS := $(patsubst layout/%.py,build/gds/%.gds,$(LAYOUTS))
 
-.PHONY: all characterise crossings rtl gds plots datasheet-plots logic-test logic flow model-params model-ber model-eye unit-test signoff pending test clean
+.PHONY: all characterise crossings rtl gds plots datasheet-plots datasheet-table logic-test logic flow model-params model-ber model-eye unit-test signoff pending test clean
 
 all: characterise
 
@@ -75,6 +75,14 @@ datasheet-plots:
 	  echo "$$command" > build/datasheet/$$bench.$$corner/command; \
 	done
 	$(PYTHON) scripts/plot_datasheet.py build/datasheet doc/plots
+
+# Datasheet row table from the last signoff run of signoff/readout.toml (make test), outside CI
+RUN_COMMIT ?= $(shell git describe --always --dirty)
+
+datasheet-table:
+	@test -s build/signoff/readout/spec/values.csv || { echo "no signoff run in build/signoff/readout"; exit 1; }
+	{ echo ".. Written by 'make datasheet-table' (scripts/datasheet_table.py) from the signoff run of commit $(RUN_COMMIT)"; echo; \
+	  $(PYTHON) scripts/datasheet_table.py build/signoff/readout; } > doc/datasheet_rows.rst
 
 # Real-number model: a typical-corner parameter file for other benches, and long records outside CI
 MODEL_RUN := build/signoff/readout.sim.model/spec/model/tt

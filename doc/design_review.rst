@@ -135,7 +135,10 @@ Second review
      - medium
      - The model must carry the input and interstage high-pass poles and be
        compared with the transistors on the droop of a long pulse.
-     - Not built yet. The rule stands in the model's pending row.
+     - Model bench at every corner. After a transition, 32 equal bits at
+       1 Gb/s lose 93.6 to 106.9% of the output step in the transistor chain
+       and 0.9 to 1.7 points more in the model, and the model's gain is within
+       0.034 dB of the chain's (CI run of 3a47717). Done.
    * - R4
      - Start-up was timed from supply ramps only, while the controller starts
        the bias with en on a steady supply, with the mirror gates parked at

@@ -217,7 +217,7 @@ a long run that the circuit loses. The compression bench gives 889 mVppd at tt
 (``signoff sim signoff/readout.toml compression --corner tt --samples 0``), 1.6%
 above the ramp of the gain stages and the buffer, so the tanh limit sits slightly
 early. The noise densities equal the noise bench's figures in the results
-table of the readme, from the CI run of commit 4823cc2.
+table of the readme, from the CI runs of commits 4823cc2 and 3a47717.
 
 The planted fault tests/faults/buffer_from_second_stage.patch feeds the buffer
 from the second gain stage. The block runs do not see it, and with the patch in

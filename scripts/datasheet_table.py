@@ -134,10 +134,19 @@ def extracted_cells(spec, bench):
     return sorted(found)
 
 
+# Benches whose figures come from no transistor netlist
+OWN_SOURCES = {
+    "model": "model against the transistors",
+    "logic": "RTL with the model, Icarus",
+    "flow": "routed logic, OpenROAD",
+}
+
+
 def source(row, values):
     """Where the row's figures come from, in words."""
-    if row.figure.startswith("model."):
-        return "model against the transistors"
+    bench = row.figure.split(".")[0]
+    if bench in OWN_SOURCES:
+        return OWN_SOURCES[bench]
     words = []
     for netlist in dict.fromkeys(value.netlist for value in values):
         if netlist == "layout":
@@ -145,7 +154,6 @@ def source(row, values):
         elif netlist == "configured":
             words.append("configured netlist")
         elif netlist == "schematic":
-            bench = row.figure.split(".")[0]
             cells = sorted({cell for value in values if value.netlist == netlist
                             for cell in extracted_cells(value.spec, bench)})
             words.append(f"{' and '.join(cells)} extracted, other blocks schematic" if cells else "schematic")

@@ -149,6 +149,12 @@ def test_unit_other_than_the_configuration_fails(tmp_path):
 
 def test_config_reads_included_rows_first():
     rows, corners, typical = datasheet_table.read_config(CASES / "datasheet_config.toml", ROOT)
-    assert [row.name for row in rows] == ["gain", "noise", "ratio", "op1db_mismatch", "power", "model_gain", "startup", "powerdown"]
+    assert [row.name for row in rows] == ["gain", "noise", "ratio", "op1db_mismatch", "power", "model_gain", "hold_slack", "startup", "powerdown"]
     assert corners == ["slow", "tt", "fast"]
     assert typical == "tt"
+
+
+def test_flow_row_comes_from_the_flow(tmp_path):
+    text = (CASES / "datasheet_values.csv").read_text() + "hold_slack,tt,0.09,ns,configured\n"
+    rows = table_rows(run(run_folder(tmp_path, text)).stdout)
+    assert rows["Worst hold slack"] == ["0 ns min", "", "0.09", "", "+0.09 ns", "routed logic, OpenROAD"]

@@ -51,3 +51,12 @@ name = "model_gain"
 figure = "model.gain_error_db"
 max = 1.0
 unit = "dB"
+
+[[spec]]
+name = "hold_slack"
+figure = "flow.hold_slack_ns"
+min = 0
+unit = "ns"
+corners = ["tt"]
+reason = "one flow run"
+about = "Worst hold slack"

@@ -1,0 +1,259 @@
+Detector readout front end, SKY130
+==================================
+
+The readout amplifies the baseband voltage of a MOS plasma-wave sub-THz power
+detector to a differential output that drives 200 fF on each pin. It is meant
+for the receiver of a short-range link chip, where a limiting amplifier will
+follow it. It gives 32.97 to 36.66 dB of gain from the detector's open-circuit voltage
+to the output, loading included, and 1.46 to 1.87 GHz of bandwidth with its
+drawn blocks extracted, for 40.0 mW at 1.8 V and 27 C.
+
+The detector drain is biased by an enable-able cascoded PMOS current source
+and coupled through a 1.5 pF MIM capacitor into an ft-doubler first stage, whose
+gate is biased through 10 kohm. Three resistively loaded differential stages
+and a source-follower buffer follow. A constant-gm beta multiplier and a Vgs/R
+loop bias every block, and a small control block (readout_ctrl) sequences
+power-up and the detector mode.
+
+::
+
+         vdd
+          |
+   [det_bias: cascoded PMOS, 3.1 uA]--en_idet
+          |                                  ft doubler   1 pF    gain      gain      gain      source
+   Vs--Rch--det--||1.5 pF--gate--[ftd_stage]==||==[gain_stage]==[gain_stage]==[gain_stage]==[sf_buffer]==outp/outn
+   (detector)            |                     50k                                               200 fF each
+                        10k--vbq               to vcm
+            bias_gen (beta multiplier, Vgs/R loop, start-up, en) --> every block
+            readout_ctrl --> en, en_idet, ready
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.71 to 1.89 V, 0 to 85 C
+   * - det
+     - analog
+     - Detector drain. The 1.5 pF coupling capacitor's bottom plate sits on it.
+   * - outp, outn
+     - output
+     - Differential output for 200 fF per pin, common mode about 0.77 V
+   * - en
+     - input
+     - 1.8 V CMOS. Powers the bias and every stage.
+   * - en_idet
+     - input
+     - 1.8 V CMOS. Turns on the detector current (current-driven mode).
+   * - clk
+     - input (logic)
+     - 50 MHz clock of readout_ctrl
+   * - rst_n
+     - input (logic)
+     - Active-low reset, asynchronous on assertion, released on the clock
+   * - cfg_enable, cfg_mode
+     - input (logic)
+     - Power the readout up, and choose the mode (1 is current-driven).
+       Both are synchronous to clk.
+   * - ready
+     - output (logic)
+     - High while the output carries valid data
+
+Modes and control sequence
+--------------------------
+
+The detector works in one of two modes. In the open-drain mode (en_idet low)
+no current flows in the channel, and the responsivity is d ln(gch)/dVg of the
+channel. In the current-driven mode (en_idet high) the readout drives
+3.07 uA into the drain, which divides that responsivity by
+(1 - Id/Isat). With the bench detector at a gate bias of 0.4 V, where Id/Isat
+is 0.49 at tt, this is about twice the open-drain figure. With en low the readout is powered down and draws
+0.021 to 0.054 uA.
+
+readout_ctrl resets with en, en_idet and ready low. When cfg_enable rises it
+asserts en and waits 240 clocks (4.8 us) for the bias and the input network to
+settle. It then sets en_idet to cfg_mode, waits 16 clocks (320 ns) for the input
+coupling to settle, and raises ready. A change of cfg_mode while running drops
+ready, switches en_idet, and raises ready again 16 clocks later. A change
+during that wait restarts it, so ready always rises with en_idet equal to
+cfg_mode. When cfg_enable falls, ready drops on the next clock, en_idet with it,
+and en one clock later.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Event
+     - ready high after
+     - Note
+   * - cfg_enable rises
+     - 256 clocks (5.12 us)
+     - start-up of 2 us at most, then the input network
+   * - cfg_mode changes while running
+     - 16 clocks (320 ns)
+     - the detector current settles through the input high-pass
+   * - cfg_enable falls
+     - low on the next clock
+     - en falls one clock after en_idet
+
+Performance
+-----------
+
+Every row below comes from ``signoff run signoff/readout.toml`` in the CI run
+of commit 3a47717 (``.ci/run`` in a fresh clone), run folders
+build/signoff/readout/spec/BENCH/CORNER. The transistor rows are simulated with
+ftd_stage and gain_stage extracted from their layouts (Magic, capacitance only)
+and det_bias, sf_buffer and bias_gen as schematics with estimated wire loads and
+junction areas. The model row compares the real-number model with that same
+transistor chain, the logic rows come from Icarus, and the flow rows from the
+routed control logic. The corners are tt (1.8 V, 27 C), slow_hot (ss, 1.71 V,
+85 C, resistors and capacitors high), slow_cold (ss, 1.71 V, 0 C, high) and
+fast_cold (ff, 1.89 V, 0 C, low). Margins are in the row's unit and positive
+when the row is met. Stretch rows are printed and gate nothing. The table is
+written by scripts/datasheet_table.py from the run's values.csv.
+
+The crossings of the ranges that these corners leave out (ss at 85 C and at
+0 C with low resistors, and ff at 85 C and 1.71 V with low and with high
+resistors) are run by
+``signoff run signoff/crossings.toml`` in the same CI run. There the gain is
+30.6 dB at least, the noise 3.41 nV/rtHz at most and op1db 831 mVppd at least.
+The drawn blocks have their own rows: the doubler's input capacitance is
+213.4 to 219.8 fF (225 fF max) and the gain stage's bandwidth into the next stage
+4.54 to 7.13 GHz (4 GHz min), both extracted.
+
+.. include:: datasheet_rows.rst
+
+Main curves
+-----------
+
+Each plot names the run that made it. They come from ``make datasheet-plots``,
+which runs ``signoff sim`` on the benches at commit b8c6e04, with ftd_stage and
+gain_stage extracted from their layouts and the other blocks as schematics.
+The circuit was the same as in the CI run above, and the figures in the plots
+equal the CI run's.
+
+.. figure:: plots/gain.png
+
+   Gain from the detector's open-circuit voltage to the output at the four
+   corners (ac bench). The low-frequency corner is the input coupling.
+
+.. figure:: plots/noise.png
+
+   Input-referred noise density at tt and slow_hot (noise bench, Rch noiseless).
+
+.. figure:: plots/compression.png
+
+   Output against input amplitude at 200 MHz at tt (compression bench).
+
+.. figure:: plots/startup.png
+
+   Supply current after a fast and a slow supply ramp at tt (startup bench).
+
+.. figure:: plots/link_eye.png
+
+   Output eye of the link bench at tt, PRBS-7 at 1 Gb/s with 2 mVpp at the
+   detector.
+
+.. figure:: model_eye.png
+
+   Eye of the real-number model at tt against the longest run of equal bits
+   (``make model-eye``, model).
+
+.. figure:: ftd_stage_layout.png
+
+   ft doubler layout (17,728 um^2).
+
+.. figure:: gain_stage_layout.png
+
+   Gain stage layout (1549 um^2).
+
+What the user must know
+-----------------------
+
+*Low-frequency corners and run length.* The readout is AC coupled twice.
+The input coupling (1.5 pF against the gate network) has its corner at
+7.6 to 12.1 MHz and the doubler's output coupling (1 pF against 50 kohm) at
+2.3 to 3.5 MHz, from the model bench's block runs over the four corners. A run
+of equal bits therefore droops. After a transition, 32 equal bits at 1 Gb/s lose
+93.6 to 106.9% of the output step in the transistor chain (more than 100%
+means that the output undershoots), and the model loses 0.9 to 1.7 points more.
+With the model at tt and no noise the eye stays open by the link bench's
+measure for runs of up to 15 equal bits and closes at 24 (doc/model_eye.rst).
+The link row is met at every corner with PRBS-7, whose longest run is 7 bits.
+The link chip must use a DC-balanced line code. Over PRBS-15 at 2 mVpp the
+model at tt received 1 bit of 32,267 wrong, at 1 mVpp 70 (doc/model_ber.rst).
+
+*Detector current.* The current-driven mode takes 2.51 to 3.71 uA over the
+corners, a sixteenth of the Vgs/R current of bias_gen, so Id/Isat of the bench
+detector at its gate bias of 0.4 V is 0.402 to 0.594 over the corners, 0.382 to
+0.604 over the crossings and 0.472 to 0.530 over 20 mismatch samples. The
+current-driven responsivity goes as 1/(1 - Id/Isat), so it spreads with that
+ratio. With the highest current the detector stays in triode for gate biases of
+0.382 V and up, and the whole window of 0.3 to 0.85 holds from 0.382 to 0.414 V.
+A gate-bias DAC that moves the bias further needs a current that follows it.
+
+*Supply rejection and power-down.* Supply rejection at 10 and 100 MHz,
+referred to the detector's open-circuit voltage, is 47.2 to 51.8 dB (psrr
+bench). The supply current 1 us after en falls is 0.021 to 0.054 uA (powerdown
+bench). Start-up takes 0.81 to 1.16 us after the supply ramps or en
+rises, inside the 4.8 us that readout_ctrl waits.
+
+*Noise.* The input-referred noise of 2.43 to 3.19 nV/rtHz rests on the
+kit's flicker model for nfet_01v8_lvt, whose fit is extrapolated four to five
+decades to 100 MHz and reads about 2000 times lower than nfet_01v8's there. The
+10 kohm gate-bias resistor alone gives about 1.95 nV/rtHz of the 3.41 at the
+worst crossing, so the 2.5 nV/rtHz stretch is out of reach with that resistor.
+ngspice's devices are silent in transient, so the link and model bit errors
+include noise only where the model adds it.
+
+*Offset.* There is no trim. The untrimmed output offset over 20 mismatch
+samples at tt spans -93.8 to +117.3 mV, which the limiting amplifier that
+follows must tolerate or cancel.
+
+What changed against the 130 nm receiver
+----------------------------------------
+
+The design follows the antenna, detector and amplifier receiver of "Silicon
+plasma-wave transistor wideband receiver at 300 GHz in 130 nm CMOS" (Section 3)
+and keeps its ft-doubler input, which halves the capacitance that the
+amplifier puts on the detector node and so raises the input pole. Three things
+differ.
+
+* There are no shunt-peaking inductors. The 1 GHz needed here is well inside
+  what SKY130 devices give with plain resistive loads, and inductors would cost
+  area and coupling for bandwidth that the link does not use.
+* The stages are sized for the ft of SKY130 devices at their operating
+  points (27 to 40 GHz), and the design stays well within it. Each stage gives
+  about 9 to 10 dB with its pole at 4 to 11 GHz, which leaves 1.46 to 1.87 GHz
+  for the whole chain.
+* The buffer drives an on-chip load of 200 fF, the limiting amplifier's input,
+  rather than a 50 ohm pad. A source follower at 1.5 mA per side is enough, and
+  the power that a 50 ohm driver would take is saved.
+
+The real-number model
+---------------------
+
+model/readout_model.sv is a real-number SystemVerilog model of the bench
+detector and the chain for the link chip's simulations, stepped every 10 ps in
+Icarus (``iverilog -g2012``). It takes the incident amplitude, en and en_idet,
+and gives outp and outn. The detector follows the open-drain and current-driven
+responsivity equations with the loading by the readout's input impedance, each
+block is a gain and a pole, the two couplings are high-pass poles, the noise is
+a seeded Gaussian at the measured density and the output limit a tanh fitted to
+the measured compression. Every value comes from a parameter file that the model
+bench (``signoff sim signoff/readout.toml model --corner CORNER``) writes from
+block runs at that corner. doc/model.rst describes the model, its parameters and
+its long records.
+
+The model's gain at 100 MHz agrees with the transistor chain's within
+0.034 dB over the four corners (model_gain row, 1 dB max). A slip in the
+top-level wiring that the block runs cannot see (the buffer fed from the second
+gain stage) gives an error of 8.9 dB at tt, and the sign-off run's planted fault
+shows that the row catches it.

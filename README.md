@@ -52,7 +52,7 @@ follows it.
 ## Results
 
 The figures below come from `signoff run signoff/readout.toml` and `signoff run signoff/crossings.toml` in the
-CI run of commit 4823cc2 (run folders build/signoff/NAME/spec/BENCH/CORNER). In those runs the ft doubler and
+CI run of commit 3a47717 (run folders build/signoff/NAME/spec/BENCH/CORNER). In those runs the ft doubler and
 the gain stages are simulated from their extracted layouts (Magic, capacitance only), and the bias, the detector
 current source and the buffer as schematics with estimated wire loads and junction areas. The corners are tt
 (1.8 V, 27 C), slow_hot (ss, 1.71 V, 85 C, resistors high), slow_cold (ss, 1.71 V, 0 C, resistors high) and
@@ -75,6 +75,12 @@ fast_cold (ff, 1.89 V, 0 C, resistors low).
 | Supply rejection at 10 and 100 MHz, referred to the detector | 40 dB min | 49.5 | 51.8 | 51.4 | 47.2 | psrr |
 | Supply current 1 us after en falls | 1 uA max | 0.030 | 0.054 | 0.028 | 0.021 | powerdown |
 | Overshoot of the Vgs/R loop's step response | 20% max | 0.62 | 0.76 | 0.59 | 0.59 | bias_loop |
+| Model gain against the transistors at 100 MHz | 1 dB max | 0.019 | 0.018 | 0.034 | 0.014 | model |
+| Failed checks of the logic bench around the model | 0 | 0 | | | | logic |
+| Unknown outputs after reset | 0 | 0 | | | | logic |
+| Worst setup slack of the routed control logic | 0 ns min | 11.49 | | | | flow |
+| Worst hold slack of the routed control logic | 0 ns min | 0.095 | | | | flow |
+| Route violations of the control logic | 0 | 0 | | | | flow |
 | Bandwidth, stretch | 1.5 GHz | 1.675 | 1.458 | 1.525 | 1.872 | ac, missed at slow_hot |
 | Noise, stretch | 2.5 nV/rtHz | 2.73 | 3.19 | 2.43 | 2.66 | noise, missed at three corners |
 
@@ -112,8 +118,11 @@ Both pass DRC (KLayout and Magic), LVS and extraction with SIGNOFF PASS, and the
 stage is caught by LVS. The plan's first-cut target of 125 fF for the doubler's input capacitance was given up
 for noise, as doc/failures.rst explains.
 
-CI (`.ci/run` in a fresh clone with an empty HOME) took 24 min 53 s on 8 cores for that commit. signoff/pending
-lists what is still open: the real-number model, its row and its planted fault.
+CI (`.ci/run` in a fresh clone with an empty HOME) took 26 min 23 s on 8 cores for that commit, and every
+configuration gave SIGNOFF PASS, readout with its four planted faults caught. signoff/pending is empty. The
+model row compares the real-number model with the same transistor chain, the logic rows come from Icarus and
+the flow rows from the routed control logic at the flow's own slow and fast corners. doc/datasheet.rst gives
+the same rows with their margins.
 
 ## Model
 
@@ -211,10 +220,9 @@ parameter file the way benches/detector.spice and the model compute the responsi
 | Failed checks of the logic bench | 0 max | 0 | logic |
 | Unknown outputs after reset | 0 max | 0 | logic |
 
-These come from `signoff sim signoff/readout.toml logic --corner tt`, with model/readout_model.sv and
-tests/cases/readout_model_tt.params taken from the model's branch before their merge. The run took 54 s of CPU,
-47 s of it in the bench around the model, and counted 2080 bits, none wrong, with at least 16 mV of margin over
-the 9.98 mV threshold. In a shorter run of the first three windows, moving the slicing point 0.2 ns either way
+These come from the CI run of commit 3a47717 (`signoff run signoff/readout.toml`). There the bench around the
+model took 51 s and counted 2080 bits, none wrong. An earlier `signoff sim signoff/readout.toml logic --corner tt`
+with the same model and parameter file showed at least 16 mV of margin over the 9.98 mV threshold. In a shorter run of the first three windows, moving the slicing point 0.2 ns either way
 left every bit right, and moving it 0.4 ns later gave one wrong bit in two of them. The planted fault
 tests/faults/ready_early_after_mode_change.patch, which raises ready one clock early after a mode change in the
 running state, gives 15 failed checks (7 in the bench around the model, 8 in the sweep), though every bit is
@@ -246,7 +254,8 @@ A missing or unreadable report gives no figure.
 | Route violations | 0 max | 0 | flow |
 
 These come from `signoff sim signoff/readout.toml flow --corner tt` on commit 6b6ef17, which took 2 min 33 s
-(3 min 2 s of CPU) on 2 cores. The worst setup path is at the slow corner and the worst hold path at the fast
+(3 min 2 s of CPU) on 2 cores, and the CI run of commit 3a47717 gave the same three figures (3 min 23 s on 2
+cores beside the other benches). The worst setup path is at the slow corner and the worst hold path at the fast
 one. The synthesised block has 93 cells (1020 um^2).
 
 ## Drawn blocks
@@ -282,9 +291,10 @@ is a device in the extracted netlist, which is why the tails, cascodes and gate 
 | cells/ | one SPICE subcircuit a block, and the top level readout.spice with wire loads |
 | layout/ | klayout.db drawings of the drawn blocks and their device primitives |
 | benches/ | ngspice decks: whole-circuit benches, block benches, the detector model |
-| scripts/ | measurements (bit checker, compression fit, settling, noise contributors), the PRBS generator, the crossings report and the layout picture |
-| rtl/, tb/ | control logic, its sequence test, the logic bench around the model and the reset test |
+| scripts/ | measurements (bit checker, compression fit, settling, noise contributors, flow figures), the model bench and its long records, the PRBS generator, the crossings report, the datasheet table and plots, and the layout picture |
+| model/ | real-number model of the detector and chain |
+| rtl/, tb/ | control logic, its sequence test, the logic bench around the model, the reset test and the model's Icarus benches |
 | flow/ | the stock OpenROAD flow's configuration, constraints and run script for the control logic |
 | signoff/ | sign-off configurations, the locked limits copy, the pending list |
 | tests/ | unit tests of the scripts and of the detector model, test decks in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review, failure notes, crossings report, layout pictures |
+| doc/ | datasheet with its row table and plots, model description and long model records, design review, failure notes, crossings report, layout pictures |
