@@ -22,9 +22,9 @@ for file in "$model" "$params"; do
 done
 
 rtl="$root/rtl/readout_ctrl.sv $root/tb/readout_rules.sv"
-iverilog -g2012 -o "$work/sweep.vvp" "$root/tb/readout_sweep_tb.sv" $rtl
+iverilog -g2012 -I "$root/tb" -o "$work/sweep.vvp" "$root/tb/readout_sweep_tb.sv" $rtl
 iverilog -g2012 -o "$work/reset.vvp" "$root/tb/readout_reset_tb.sv" $rtl
-iverilog -g2012 -DMODEL_PARAMS="\"$params\"" -o "$work/bench.vvp" "$root/tb/readout_tb.sv" "$model" $rtl
+iverilog -g2012 -I "$root/tb" -DMODEL_PARAMS="\"$params\"" -o "$work/bench.vvp" "$root/tb/readout_tb.sv" "$model" $rtl
 
 # figure NAME LOG: sets the count that a bench printed as a variable
 figure() {

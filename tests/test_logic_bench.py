@@ -32,7 +32,7 @@ FAILING_GAIN = 8.0
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
     path = tmp_path_factory.mktemp("logic") / "bench.vvp"
-    subprocess.run(["iverilog", "-g2012", f'-DMODEL_PARAMS="{PARAMS}"', "-o", str(path), *map(str, SOURCES), str(STUB)],
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tb"), f'-DMODEL_PARAMS="{PARAMS}"', "-o", str(path), *map(str, SOURCES), str(STUB)],
                    check=True)
     return path
 
@@ -88,7 +88,7 @@ def test_weak_current_driven_mode_is_seen(bench):
 
 def test_missing_parameter_file_fails(tmp_path):
     path = tmp_path / "bench.vvp"
-    subprocess.run(["iverilog", "-g2012", f'-DMODEL_PARAMS="{tmp_path / "none.params"}"', "-o", str(path),
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tb"), f'-DMODEL_PARAMS="{tmp_path / "none.params"}"', "-o", str(path),
                     *map(str, SOURCES), str(STUB)], check=True)
     done, counts = run(path, PASSING_GAIN)
     assert done.returncode != 0
