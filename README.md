@@ -119,7 +119,8 @@ stage is caught by LVS. The plan's first-cut target of 125 fF for the doubler's 
 for noise, as doc/failures.rst explains.
 
 CI (`.ci/run` in a fresh clone with an empty HOME) took 26 min 23 s on 8 cores for that commit, and every
-configuration gave SIGNOFF PASS, readout with its four planted faults caught. signoff/pending is empty. The
+configuration gave SIGNOFF PASS, readout with its four planted faults caught. CI at commit 8fe654b, which
+changes only the logic benches' shared tasks and the datasheet, took 27 min 4 s and gave the same figures. signoff/pending is empty. The
 model row compares the real-number model with the same transistor chain, the logic rows come from Icarus and
 the flow rows from the routed control logic at the flow's own slow and fast corners. doc/datasheet.rst gives
 the same rows with their margins.
