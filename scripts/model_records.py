@@ -16,6 +16,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_bench as bench  # noqa: E402
+from prbs import prbs15  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 DEFAULT_PARAMS = ROOT / "build/signoff/readout.sim.model/spec/model/tt/readout_model.params"
@@ -23,19 +24,6 @@ REFERENCE_GAIN_DB = 26.0
 BIT_PS = 1000
 LEAD_PS = 2_000_000
 RECORD_EVERY = 5
-
-
-def prbs15(length, seed=0x7FFF):
-    """Bits of x^15 + x^14 + 1 from a nonzero seed, first bit first."""
-    state = seed & 0x7FFF
-    if state == 0:
-        raise ValueError("a PRBS-15 seed must be nonzero")
-    bits = []
-    for _ in range(length):
-        new = ((state >> 14) ^ (state >> 13)) & 1
-        bits.append(state >> 14 & 1)
-        state = ((state << 1) | new) & 0x7FFF
-    return bits
 
 
 def prbs15_centred(length):

@@ -1,20 +1,29 @@
-"""PRBS-7 bit patterns and the burst subcircuit that the bit-stream benches include."""
+"""PRBS bit patterns and the burst subcircuit that the bit-stream benches include."""
 
 import argparse
 import sys
 
 
-def prbs7(length, seed=0x7F):
-    """Bits of x^7 + x^6 + 1 from a nonzero seed, first bit first."""
-    state = seed & 0x7F
+def prbs(length, order, seed):
+    """Bits of x^order + x^(order - 1) + 1 from a nonzero seed, first bit first."""
+    mask = (1 << order) - 1
+    state = seed & mask
     if state == 0:
-        raise ValueError("a PRBS-7 seed must be nonzero")
+        raise ValueError(f"a PRBS-{order} seed must be nonzero")
     bits = []
     for _ in range(length):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        bits.append(state >> 6 & 1)
-        state = ((state << 1) | new) & 0x7F
+        new = ((state >> (order - 1)) ^ (state >> (order - 2))) & 1
+        bits.append(state >> (order - 1) & 1)
+        state = ((state << 1) | new) & mask
     return bits
+
+
+def prbs7(length, seed=0x7F):
+    return prbs(length, 7, seed)
+
+
+def prbs15(length, seed=0x7FFF):
+    return prbs(length, 15, seed)
 
 
 def pwl_points(bits, starts_ns, bit_ns, edge_ns):
