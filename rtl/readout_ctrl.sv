@@ -5,9 +5,11 @@
 // end of it en_idet takes cfg_mode, and ready follows after a further 16 clocks
 // for the input coupling to settle. A cfg_mode change in the running state or in
 // that 16-clock wait switches en_idet and restarts the 16-clock count, so ready
-// always rises with en_idet equal to cfg_mode. Dropping cfg_enable clears ready
-// and en_idet on the next clock and en one clock later. cfg_enable and cfg_mode
-// are synchronous to clk.
+// always rises with en_idet equal to cfg_mode. acquire rises with en and falls on
+// the clock on which ready first rises, to keep the offset loop in its fast
+// bandwidth through start-up only. Dropping cfg_enable clears ready, en_idet and
+// acquire on the next clock and en one clock later. cfg_enable and cfg_mode are
+// synchronous to clk.
 `timescale 1ns / 1ps
 
 module readout_ctrl #(
@@ -20,7 +22,8 @@ module readout_ctrl #(
     input  logic cfg_mode,
     output logic en,
     output logic en_idet,
-    output logic ready
+    output logic ready,
+    output logic acquire
 );
 
     localparam int unsigned COUNT_WIDTH = $clog2(START_CLOCKS + 1);
@@ -52,19 +55,22 @@ module readout_ctrl #(
             en      <= 1'b0;
             en_idet <= 1'b0;
             ready   <= 1'b0;
+            acquire <= 1'b0;
         end else begin
             case (state)
                 OFF: begin
                     if (cfg_enable) begin
-                        state <= STARTING;
-                        count <= COUNT_WIDTH'(START_CLOCKS - 1);
-                        en    <= 1'b1;
+                        state   <= STARTING;
+                        count   <= COUNT_WIDTH'(START_CLOCKS - 1);
+                        en      <= 1'b1;
+                        acquire <= 1'b1;
                     end
                 end
 
                 STARTING: begin
                     if (!cfg_enable) begin
-                        state <= STOPPING;
+                        state   <= STOPPING;
+                        acquire <= 1'b0;
                     end else if (count == 0) begin
                         state   <= SETTLING;
                         count   <= COUNT_WIDTH'(SETTLE_CLOCKS - 1);
@@ -78,12 +84,14 @@ module readout_ctrl #(
                     if (!cfg_enable) begin
                         state   <= STOPPING;
                         en_idet <= 1'b0;
+                        acquire <= 1'b0;
                     end else if (cfg_mode != en_idet) begin
                         count   <= COUNT_WIDTH'(SETTLE_CLOCKS - 1);
                         en_idet <= cfg_mode;
                     end else if (count == 0) begin
-                        state <= RUNNING;
-                        ready <= 1'b1;
+                        state   <= RUNNING;
+                        ready   <= 1'b1;
+                        acquire <= 1'b0;
                     end else begin
                         count <= count - 1'b1;
                     end
@@ -112,6 +120,7 @@ module readout_ctrl #(
                     en      <= 1'b0;
                     en_idet <= 1'b0;
                     ready   <= 1'b0;
+                    acquire <= 1'b0;
                 end
             endcase
         end

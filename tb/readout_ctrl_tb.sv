@@ -10,7 +10,7 @@ module readout_ctrl_tb;
     logic rst_n = 1'b1;
     logic cfg_enable = 1'b0;
     logic cfg_mode = 1'b0;
-    logic en, en_idet, ready;
+    logic en, en_idet, ready, acquire;
 
     int failures = 0;
     int unknown_outputs = 0;
@@ -21,7 +21,7 @@ module readout_ctrl_tb;
     always #10 clk = ~clk;
 
     // Icarus returns 1 for $isunknown of a concatenation, so reduce first
-    function automatic logic unknown(input logic [2:0] bits);
+    function automatic logic unknown(input logic [3:0] bits);
         return (^bits) === 1'bx;
     endfunction
 
@@ -33,13 +33,13 @@ module readout_ctrl_tb;
     // Monitor
     int since_en = 0;
     int since_idet_edge = 0;
-    logic en_prev = 1'b0, idet_prev = 1'b0, ready_prev = 1'b0;
+    logic en_prev = 1'b0, idet_prev = 1'b0, ready_prev = 1'b0, acquire_prev = 1'b0;
     logic enable_seen = 1'b0;
 
     always @(posedge clk) begin
         #1;
         cycle++;
-        if (unknown({en, en_idet, ready})) begin
+        if (unknown({en, en_idet, ready, acquire})) begin
             if (rst_n) fail("unknown output");
         end else begin
             since_en = (en && !en_prev) ? 0 : since_en + 1;
@@ -53,9 +53,18 @@ module readout_ctrl_tb;
             if (en_idet && !en) fail("en_idet high while en low");
             if (!enable_seen && ready) fail("ready still high a clock after cfg_enable fell");
             if (rst_n && !en && en_prev && idet_prev) fail("en_idet not cleared a clock before en");
+
+            // acquire from en to the first ready
+            if (acquire && !en) fail("acquire high while en low");
+            if (acquire && ready) fail("acquire high while ready high");
+            if (en && !en_prev && !acquire) fail("en rose without acquire");
+            if (acquire && !acquire_prev && !(en && !en_prev)) fail("acquire rose without en");
+            if (acquire_prev && !acquire && enable_seen && !(ready && !ready_prev)) fail("acquire fell before ready rose");
+            if (!enable_seen && acquire) fail("acquire still high a clock after cfg_enable fell");
             en_prev = en;
             idet_prev = en_idet;
             ready_prev = ready;
+            acquire_prev = acquire;
         end
     end
 
@@ -80,14 +89,14 @@ module readout_ctrl_tb;
     task automatic power_down;
         cfg_enable = 1'b0;
         clocks(4);
-        if (en || en_idet || ready) fail("outputs still high after cfg_enable fell");
+        if (en || en_idet || ready || acquire) fail("outputs still high after cfg_enable fell");
     endtask
 
     task automatic check_reset_outputs(input string what);
-        if (unknown({en, en_idet, ready})) begin
+        if (unknown({en, en_idet, ready, acquire})) begin
             unknown_outputs++;
             fail($sformatf("%s: unknown output in reset", what));
-        end else if (en || en_idet || ready) begin
+        end else if (en || en_idet || ready || acquire) begin
             fail($sformatf("%s: output high in reset", what));
         end
     endtask

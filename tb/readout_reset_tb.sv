@@ -10,7 +10,7 @@ module readout_reset_tb;
     logic rst_n = 1'bx;
     logic cfg_enable = 1'bx;
     logic cfg_mode = 1'bx;
-    logic en, en_idet, ready;
+    logic en, en_idet, ready, acquire;
 
     int unknown_outputs = 0;
     int failures = 0;
@@ -31,16 +31,17 @@ module readout_reset_tb;
         $display("FAIL reset, %0.2f ns: %s", $realtime, what);
     endtask
 
-    // One sample of the three outputs: each unknown one counts, and in reset or
+    // One sample of the four outputs: each unknown one counts, and in reset or
     // before cfg_enable a known one must be low
     task automatic sample(input string what, input bit must_be_low);
-        logic [2:0] outputs = {en, en_idet, ready};
+        logic [3:0] outputs = {en, en_idet, ready, acquire};
         samples++;
-        for (int index = 0; index < 3; index++) begin
+        for (int index = 0; index < 4; index++) begin
             if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1) unknown_outputs++;
             else if (must_be_low && outputs[index]) fail($sformatf("%s: an output is high", what));
         end
-        if ((^outputs) === 1'bx) $display("UNKNOWN %0.2f ns, %s: en %b en_idet %b ready %b", $realtime, what, en, en_idet, ready);
+        if ((^outputs) === 1'bx)
+            $display("UNKNOWN %0.2f ns, %s: en %b en_idet %b ready %b acquire %b", $realtime, what, en, en_idet, ready, acquire);
     endtask
 
     task automatic clocks(input int count, input string what, input bit must_be_low);
@@ -73,6 +74,7 @@ module readout_reset_tb;
         cfg_enable = 1'b1;
         clocks(dut.START_CLOCKS + dut.SETTLE_CLOCKS + 4, what, 1'b0);
         if (ready !== 1'b1) fail($sformatf("%s: ready not high after the start-up", what));
+        if (acquire !== 1'b0) fail($sformatf("%s: acquire not low after the start-up", what));
     endtask
 
     initial begin
@@ -103,7 +105,8 @@ module readout_reset_tb;
         @(posedge clk);
         #1 sample("first edge after a release with cfg_enable high", 1'b1);
         clocks(3, "release with cfg_enable high", 1'b0);
-        if (en !== 1'b1) fail("en not high three clocks after a release with cfg_enable high");
+        if (en !== 1'b1 || acquire !== 1'b1)
+            fail("en or acquire not high three clocks after a release with cfg_enable high");
         @(negedge clk);
         cfg_enable = 1'b0;
         clocks(3, "power-down after a release with cfg_enable high", 1'b0);

@@ -1,7 +1,7 @@
 // Sequence rules of readout_ctrl, checked at every clock
 //
-// Each rising edge of clk samples the cycle that it ends, so en, en_idet and
-// ready are the values the design held during that cycle and cfg_enable and
+// Each rising edge of clk samples the cycle that it ends, so en, en_idet, ready
+// and acquire are the values the design held during that cycle and cfg_enable and
 // cfg_mode the values it sampled at the cycle's start edge one sample earlier.
 `timescale 1ns / 1ps
 
@@ -16,7 +16,8 @@ module readout_rules #(
     input logic cfg_mode,
     input logic en,
     input logic en_idet,
-    input logic ready
+    input logic ready,
+    input logic acquire
 );
 
     int failures = 0;
@@ -29,7 +30,7 @@ module readout_rules #(
     // the previous sample, and cfg_enable two samples back
     logic enable_before = 1'b0, mode_before = 1'b0;
     logic enable_older = 1'b0;
-    logic en_before = 1'b0, idet_before = 1'b0, ready_before = 1'b0;
+    logic en_before = 1'b0, idet_before = 1'b0, ready_before = 1'b0, acquire_before = 1'b0;
     logic known = 1'b0;
 
     // a reset shorter than a clock is seen by no edge
@@ -46,7 +47,7 @@ module readout_rules #(
     endtask
 
     // Icarus gives 1 for $isunknown of a concatenation, so reduce first
-    function automatic bit unknown(input logic [4:0] bits);
+    function automatic bit unknown(input logic [5:0] bits);
         return (^bits) === 1'bx;
     endfunction
 
@@ -54,7 +55,7 @@ module readout_rules #(
         cycle++;
         since_release = (rst_n !== 1'b1 || reset_seen) ? 0 : since_release + 1;
         reset_seen = 1'b0;
-        if (since_release < RELEASE_CLOCKS || unknown({cfg_enable, cfg_mode, en, en_idet, ready})) begin
+        if (since_release < RELEASE_CLOCKS || unknown({cfg_enable, cfg_mode, en, en_idet, ready, acquire})) begin
             // reset is the reset test's
             known = 1'b0;
         end else begin
@@ -98,6 +99,15 @@ module readout_rules #(
                 if (!enable_before && en_idet) fail("en_idet high a clock after cfg_enable was low");
                 if (!enable_older && !enable_before && en) fail("en high two clocks after cfg_enable was low");
                 if (!en && en_before && idet_before) fail("en fell before en_idet was cleared");
+
+                // acquire from the rise of en to the first ready
+                if (acquire && !en) fail("acquire high while en is low");
+                if (acquire && ready) fail("acquire high while ready is high");
+                if (en && !en_before && !acquire) fail("en rose without acquire");
+                if (acquire && !acquire_before && !(en && !en_before)) fail("acquire rose without en");
+                if (!acquire && acquire_before && enable_before && !(ready && !ready_before))
+                    fail("acquire fell before ready rose");
+                if (acquire && !enable_before) fail("acquire high a clock after cfg_enable was low");
             end
             known = 1'b1;
         end
@@ -107,6 +117,7 @@ module readout_rules #(
         en_before = en;
         idet_before = en_idet;
         ready_before = ready;
+        acquire_before = acquire;
     end
 
 endmodule

@@ -7,7 +7,7 @@ module readout_sweep_tb;
     logic rst_n = 1'b0;
     logic cfg_enable = 1'b0;
     logic cfg_mode = 1'b0;
-    logic en, en_idet, ready;
+    logic en, en_idet, ready, acquire;
 
     int failures = 0;
     int runs = 0;
@@ -30,7 +30,7 @@ module readout_sweep_tb;
     task automatic power_down;
         cfg_enable = 1'b0;
         clocks(3);
-        if (en || en_idet || ready) fail("outputs high after a power-down");
+        if (en || en_idet || ready || acquire) fail("outputs high after a power-down");
     endtask
 
     initial begin
@@ -48,9 +48,12 @@ module readout_sweep_tb;
                 cfg_enable = 1'b1;
                 clocks(at);
                 cfg_mode = ~cfg_mode;
-                // en rises on the first edge, and en_idet takes cfg_mode START edges later
-                if (at <= START) expect_ready_in(START + SETTLE + 1 - at, $sformatf("change %0d clocks into the start", at));
-                else expect_ready_in(SETTLE + 1, $sformatf("change %0d clocks after the start wait", at));
+                // en rises on the first edge, en_idet takes cfg_mode START edges later,
+                // and the last change meets ready already high
+                if (at <= START)
+                    expect_ready_in(START + SETTLE + 1 - at, 1'b1, $sformatf("change %0d clocks into the start", at));
+                else
+                    expect_ready_in(SETTLE + 1, at <= START + SETTLE, $sformatf("change %0d clocks after the start wait", at));
                 runs++;
                 power_down();
             end
@@ -59,13 +62,13 @@ module readout_sweep_tb;
         // a second change at every clock of the settle wait that a running change starts
         cfg_mode = 1'b0;
         cfg_enable = 1'b1;
-        expect_ready_in(START + SETTLE + 1, "start before the settle sweep");
+        expect_ready_in(START + SETTLE + 1, 1'b1, "start before the settle sweep");
         for (int at = 1; at <= SETTLE; at++) begin
             cfg_mode = ~cfg_mode;
             clocks(at);
             if (ready) fail("ready held through a mode change");
             cfg_mode = ~cfg_mode;
-            expect_ready_in(SETTLE + 1, $sformatf("second change %0d clocks into the settle wait", at));
+            expect_ready_in(SETTLE + 1, 1'b0, $sformatf("second change %0d clocks into the settle wait", at));
             runs++;
         end
 
@@ -77,7 +80,8 @@ module readout_sweep_tb;
             clocks(at);
             cfg_enable = 1'b0;
             clocks(1);
-            if (ready || en_idet) fail($sformatf("ready or en_idet high a clock after cfg_enable fell at %0d", at));
+            if (ready || en_idet || acquire)
+                fail($sformatf("ready, en_idet or acquire high a clock after cfg_enable fell at %0d", at));
             clocks(1);
             if (en) fail($sformatf("en high two clocks after cfg_enable fell at %0d", at));
             runs++;

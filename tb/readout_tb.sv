@@ -26,7 +26,7 @@ module readout_tb;
     logic rst_n = 1'b0;
     logic cfg_enable = 1'b0;
     logic cfg_mode = 1'b0;
-    logic en, en_idet, ready;
+    logic en, en_idet, ready, acquire;
     real incident = 0.0;
     real outp, outn;
 
@@ -212,7 +212,8 @@ module readout_tb;
     task automatic power_down(input string what);
         cfg_enable = 1'b0;
         clocks(1);
-        if (ready || en_idet) fail($sformatf("%s: ready or en_idet high a clock after cfg_enable fell", what));
+        if (ready || en_idet || acquire)
+            fail($sformatf("%s: ready, en_idet or acquire high a clock after cfg_enable fell", what));
         clocks(1);
         if (en) fail($sformatf("%s: en high two clocks after cfg_enable fell", what));
         clocks(1);
@@ -229,14 +230,14 @@ module readout_tb;
         rst_n = 1'b1;
         clocks(3);
         cfg_enable = 1'b1;
-        expect_ready_in(START + SETTLE + 1, "power-up, open-drain");
+        expect_ready_in(START + SETTLE + 1, 1'b1, "power-up, open-drain");
         receive(150, "open-drain after power-up");
 
         // Mode change in the running state
         cfg_mode = 1'b1;
         clocks(1);
         if (ready) fail("ready held through a mode change");
-        expect_ready_in(SETTLE, "change to current-driven");
+        expect_ready_in(SETTLE, 1'b0, "change to current-driven");
         receive(150, "current-driven after a mode change");
 
         // A second change at every clock of the settle wait
@@ -244,7 +245,7 @@ module readout_tb;
             cfg_mode = ~cfg_mode;
             clocks(at);
             cfg_mode = ~cfg_mode;
-            expect_ready_in(SETTLE + 1, $sformatf("second change %0d clocks into the settle wait", at));
+            expect_ready_in(SETTLE + 1, 1'b0, $sformatf("second change %0d clocks into the settle wait", at));
             receive(40, $sformatf("after a second change %0d clocks into the settle wait", at));
         end
 
@@ -256,13 +257,13 @@ module readout_tb;
             clocks(1);
             cfg_mode = ~cfg_mode;
         end
-        expect_ready_in(SETTLE + 1, "power-up through changes at every clock of the start wait");
+        expect_ready_in(SETTLE + 1, 1'b1, "power-up through changes at every clock of the start wait");
         receive(150, "current-driven after the second power-up");
 
         // Back to open-drain, and power-down
         cfg_mode = 1'b0;
         clocks(1);
-        expect_ready_in(SETTLE, "change to open-drain");
+        expect_ready_in(SETTLE, 1'b0, "change to open-drain");
         receive(150, "open-drain after a mode change");
         power_down("final power-down");
         clocks(2);
