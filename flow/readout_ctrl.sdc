@@ -15,9 +15,10 @@ set_input_delay -min 0.5 -clock clk $control_inputs
 set_output_delay -max [expr {0.3 * $period}] -clock clk [get_ports ready]
 set_output_delay -min 0.0 -clock clk [get_ports ready]
 
-# en and en_idet drive the analog bias enables, which have no clock of their own
-set_output_delay -max [expr {0.3 * $period}] -clock clk [get_ports {en en_idet}]
-set_output_delay -min 0.0 -clock clk [get_ports {en en_idet}]
+# en, en_idet and acquire drive the analog enables and the offset loop's bandwidth,
+# which have no clock of their own
+set_output_delay -max [expr {0.3 * $period}] -clock clk [get_ports {en en_idet acquire}]
+set_output_delay -min 0.0 -clock clk [get_ports {en en_idet acquire}]
 
 # rst_n is asynchronous and reaches the design through its own synchroniser
 set_input_delay 0.0 -clock clk [get_ports rst_n]
