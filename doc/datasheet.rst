@@ -25,7 +25,7 @@ power-up and the detector mode.
    (detector)            |                     50k                                               200 fF each
                         10k--vbq               to vcm
             bias_gen (beta multiplier, Vgs/R loop, start-up, en) --> every block
-            readout_ctrl --> en, en_idet, ready
+            readout_ctrl --> en, en_idet, ready, acquire
 
 Ports
 -----
@@ -65,6 +65,10 @@ Ports
    * - ready
      - output (logic)
      - High while the output carries valid data
+   * - acquire
+     - output (logic)
+     - High from en until ready first rises, for the offset-cancellation
+       loop's fast acquisition. No block of the front end takes it yet.
 
 Modes and control sequence
 --------------------------
@@ -77,14 +81,15 @@ channel. In the current-driven mode (en_idet high) the readout drives
 is 0.49 at tt, this is about twice the open-drain figure. With en low the readout is powered down and draws
 0.021 to 0.054 uA.
 
-readout_ctrl resets with en, en_idet and ready low. When cfg_enable rises it
+readout_ctrl resets with en, en_idet, ready and acquire low. When cfg_enable rises it
 asserts en and waits 240 clocks (4.8 us) for the bias and the input network to
 settle. It then sets en_idet to cfg_mode, waits 16 clocks (320 ns) for the input
 coupling to settle, and raises ready. A change of cfg_mode while running drops
 ready, switches en_idet, and raises ready again 16 clocks later. A change
 during that wait restarts it, so ready always rises with en_idet equal to
-cfg_mode. When cfg_enable falls, ready drops on the next clock, en_idet with it,
-and en one clock later.
+cfg_mode. acquire is high from en until the clock on which ready first rises,
+and later mode changes leave it low. When cfg_enable falls, ready drops on the
+next clock, en_idet and acquire with it, and en one clock later.
 
 .. list-table::
    :header-rows: 1

@@ -17,7 +17,7 @@ detector mode.
                         10k--vbq    one side)  to vcm
                                      ^
             bias_gen (beta multiplier, Vgs/R loop, start-up, en) --> ib_det ib_ftd ib_g1..3 ib_sf, vb, vcm
-            readout_ctrl (rtl/) --> en, en_idet, ready
+            readout_ctrl (rtl/) --> en, en_idet, ready, acquire
 ```
 
 The design follows the 130 nm antenna, detector and amplifier receiver of "Silicon plasma-wave transistor
@@ -91,6 +91,13 @@ schematics alone (`signoff sim signoff/readout.toml ac --schematic`) the bandwid
 2.107 GHz at the four corners, so extraction costs about 12%. The untrimmed output offset over the 20 samples
 spans -94 to +117 mV (53 mV rms).
 
+Since that run readout_ctrl has gained its acquire output (Control logic). On commit 777b1c0,
+`signoff sim signoff/readout.toml logic --corner tt` gives the same logic rows, and `signoff sim
+signoff/readout.toml flow --corner tt` gives a setup slack of 11.30 ns, a hold slack of 0.096 ns and no route
+violations. The wake row is not met at that commit. The wake bench still co-simulates readout_ctrl with three
+outputs, and `signoff sim signoff/readout.toml wake --corner tt` gave no figure, because ngspice warns of
+mismatched co-simulator output counts (3 of 4). The other rows were not rerun.
+
 signoff/crossings.toml holds the crossings of the specification's ranges that the locked corners leave out, with
 the drawn blocks extracted as above:
 
@@ -119,7 +126,8 @@ stage is caught by LVS. The plan's first-cut target of 125 fF for the doubler's 
 for noise, as doc/failures.rst explains.
 
 CI (`.ci/run` in a fresh clone with an empty HOME) took 26 min 23 s on 8 cores for that commit, and every
-configuration gave SIGNOFF PASS, readout with its four planted faults caught. CI at commit 8fe654b, which
+configuration gave SIGNOFF PASS, readout with its four planted faults caught (the fifth, acquire_held_after_ready,
+came later and has not been through CI). CI at commit 8fe654b, which
 changes only the logic benches' shared tasks and the datasheet, took 27 min 4 s and gave the same figures. signoff/pending is empty. The
 model row compares the real-number model with the same transistor chain, the logic rows come from Icarus and
 the flow rows from the routed control logic at the flow's own slow and fast corners. doc/datasheet.rst gives
@@ -169,7 +177,8 @@ tb_bias_gen.
 | outp, outn | output | differential output, 200 fF load each, common mode about 0.77 V |
 
 readout_ctrl (rtl/readout_ctrl.sv) drives en and en_idet from clk (50 MHz), rst_n, cfg_enable and cfg_mode,
-and raises ready 256 clocks (5.12 us) after en, or 16 clocks after any change of en_idet.
+and raises ready 256 clocks (5.12 us) after en, or 16 clocks after any change of en_idet. Its acquire output,
+high from en until the first ready, is meant for the offset-cancellation loop, which no block takes yet.
 
 ## Control logic
 
@@ -177,6 +186,10 @@ readout_ctrl sequences power-up and the detector mode. It resets with every outp
 en is asserted on the next clock and a start wait of 240 clocks (4.8 us) lets the bias and the input network
 settle. At the end of that wait en_idet takes cfg_mode, and ready rises 16 clocks (320 ns) later, 256 clocks
 after en, once the input coupling has settled.
+
+acquire is asserted on the same clock as en and cleared on the clock on which ready first rises. It is meant
+for the offset-cancellation loop, where it raises the loop's bandwidth and overrides its strong-signal hold
+until the first ready, so that the loop can settle from power-up inside the start wait.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -187,11 +200,13 @@ after en, once the input coupling has settled.
 | en | output | to the front end's en |
 | en_idet | output | to the front end's en_idet |
 | ready | output | high while the output carries data in the selected mode |
+| acquire | output | high from en until ready first rises, to the offset loop's fast-acquire input |
 
 A change of cfg_mode while ready is high drops ready, switches en_idet on the same clock and raises ready 16
 clocks later. A change during the 16-clock wait switches en_idet again and restarts the count, and cfg_mode is
-not looked at during the start wait. Dropping cfg_enable clears ready and en_idet on the next clock and en one
-clock after that, so en_idet is never high while en is low.
+not looked at during the start wait. Mode changes after the first ready leave acquire low. Dropping
+cfg_enable clears ready, en_idet and acquire on the next clock and en one clock after that, so en_idet and
+acquire are never high while en is low.
 
 ### Logic bench and reset test
 
@@ -201,12 +216,14 @@ The rules of the sequence sit in tb/readout_rules.sv and are checked at every cl
 never rise within 144 clocks of en, within 16 clocks of an en_idet edge or while en is low, and must rise with
 en_idet equal to cfg_mode as soon as both waits are over. en_idet must stay low while en is low, may follow
 cfg_mode only after the start wait, and must be low one clock after cfg_enable is. en must follow cfg_enable
-within two clocks either way.
+within two clocks either way. acquire must rise on the clock on which en rises and on no other, must fall
+exactly on the clock on which ready first rises (or one clock after cfg_enable falls), and must be low
+whenever en is low or ready is high, so it cannot rise again until en has fallen and risen.
 
 | Bench | What it does |
 |---|---|
 | tb/readout_tb.sv | readout_ctrl drives the real-number model (model/readout_model.sv with tests/cases/readout_model_tt.params). PRBS-7 at 1 Gb/s, with the incident amplitude set so that the detector's open-circuit swing is 2 mVpp in either mode. Power-up in open-drain mode, a change to current-driven mode, a second change at every clock of the 16-clock wait, power-down, power-up with cfg_mode changing at every clock of the start wait, a change back and power-down |
-| tb/readout_sweep_tb.sv | readout_ctrl alone. One cfg_mode change at every clock of the start wait and of the 16-clock wait, from either mode, a second change at every clock of a running 16-clock wait, and cfg_enable dropped at every clock of both waits. ready must rise exactly when due |
+| tb/readout_sweep_tb.sv | readout_ctrl alone. One cfg_mode change at every clock of the start wait and of the 16-clock wait, from either mode, a second change at every clock of a running 16-clock wait, and cfg_enable dropped at every clock of both waits. ready must rise exactly when due, with acquire high until then on a start-up and low on a later change |
 | tb/readout_reset_tb.sv | Reset from unknown registers, with the clock held until the first reset so that no edge meets the unknown state, a reset shorter than a clock, a reset while running, a release with cfg_enable high and a release on a clock edge. Every output is sampled at every clock while reset is held and after its release, and each unknown one counts |
 
 The bench around the model slices every bit that is sent and sampled while ready is high, at the middle of the
@@ -222,12 +239,18 @@ parameter file the way benches/detector.spice and the model compute the responsi
 | Unknown outputs after reset | 0 max | 0 | logic |
 
 These come from the CI run of commit 3a47717 (`signoff run signoff/readout.toml`). There the bench around the
-model took 51 s and counted 2080 bits, none wrong. An earlier `signoff sim signoff/readout.toml logic --corner tt`
+model took 51 s and counted 2080 bits, none wrong. With acquire added, `signoff sim signoff/readout.toml logic
+--corner tt` on commit 777b1c0 gave the same two figures and the same 2080 bits in 59 s, with at least 16.76 mV
+of margin. An earlier `signoff sim signoff/readout.toml logic --corner tt`
 with the same model and parameter file showed at least 16 mV of margin over the 9.98 mV threshold. In a shorter run of the first three windows, moving the slicing point 0.2 ns either way
 left every bit right, and moving it 0.4 ns later gave one wrong bit in two of them. The planted fault
 tests/faults/ready_early_after_mode_change.patch, which raises ready one clock early after a mode change in the
 running state, gives 15 failed checks (7 in the bench around the model, 8 in the sweep), though every bit is
-still right, because the model's chain has settled by then.
+still right, because the model's chain has settled by then. tests/faults/acquire_held_after_ready.patch clears
+acquire only when the machine next leaves the running state, so acquire stays high with ready. It gives 1072
+failed checks (24 in the bench around the model, 1036 in the sweep, 12 in the reset test), and the early-ready
+fault still gives 15. Both counts come from `sh tb/run_logic.sh` in a copy of commit 777b1c0 with the patch
+applied.
 
 The per-clock sweep of the start wait runs without the model, because each start-up is 5.1 us of model time at
 10 ps steps (about 11 s in Icarus), and 516 of them would take over an hour and a half. The model run still
@@ -250,14 +273,15 @@ A missing or unreadable report gives no figure.
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
-| Setup slack, worst of slow and fast | 0 ns min | 11.49 | flow |
-| Hold slack, worst of slow and fast | 0 ns min | 0.095 | flow |
+| Setup slack, worst of slow and fast | 0 ns min | 11.30 | flow |
+| Hold slack, worst of slow and fast | 0 ns min | 0.096 | flow |
 | Route violations | 0 max | 0 | flow |
 
-These come from `signoff sim signoff/readout.toml flow --corner tt` on commit 6b6ef17, which took 2 min 33 s
-(3 min 2 s of CPU) on 2 cores, and the CI run of commit 3a47717 gave the same three figures (3 min 23 s on 2
-cores beside the other benches). The worst setup path is at the slow corner and the worst hold path at the fast
-one. The synthesised block has 93 cells (1020 um^2).
+These come from `signoff sim signoff/readout.toml flow --corner tt` on commit 777b1c0, with acquire, which took
+3 min 37 s (3 min 49 s of CPU) on 2 cores. The worst setup path is at the slow corner (13.00 ns at the fast one)
+and the worst hold path at the fast corner (0.56 ns at the slow one). The synthesised block has 98 cells
+(1010 um^2). Before acquire, commit 6b6ef17 and the CI run of commit 3a47717 gave 11.49 ns, 0.095 ns and
+no violations with 93 cells (1020 um^2).
 
 ## Drawn blocks
 
