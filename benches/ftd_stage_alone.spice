@@ -19,7 +19,7 @@ xdet vdd 0 vdd ib_det det gate vbq det_bias
 vin gate in 0
 
 * stage under test and its load
-x1 vdd 0 ib_ftd in vb vbq vcm outp outn ftd_stage
+x1 vdd 0 ib_ftd in vb vbq vcm vcm outp outn ftd_stage
 x2 vdd 0 ib_g1 outp outn next_p next_n gain_stage
 
 .control

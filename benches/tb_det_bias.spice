@@ -19,7 +19,7 @@ vrs vrs 0 0.3
 ven en 0 pulse(0 {vdd} 50n 100p 100p 400n 1u)
 
 x1 vdd 0 en ibd det gate vbq det_bias
-x2 vdd 0 ibf gate vb vbq vcm outp outn ftd_stage
+x2 vdd 0 ibf gate vb vbq vcm vcm outp outn ftd_stage
 
 * first gain stage
 ig1 vdd ibg 50u

@@ -22,7 +22,7 @@ vrs vrs 0 0.3
 x1 vdd 0 en ibd det gate vbq det_bias
 * zero-volt probe for the input capacitance
 vin gate gin 0
-x2 vdd 0 ibf gin vb vbq vcm outp outn ftd_stage
+x2 vdd 0 ibf gin vb vbq vcm vcm outp outn ftd_stage
 
 * first gain stage
 ig1 vdd ibg {50u*iscale}

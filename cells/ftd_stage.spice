@@ -1,5 +1,5 @@
 * Single-ended Battjes ft doubler with AC-coupled outputs
-.subckt ftd_stage vdd vss ibias in vb vbq vcm outp outn
+.subckt ftd_stage vdd vss ibias in vb vbq retp retn outp outn
 
 * doubler core, four equal low-threshold devices, about 2.7 mA each
 * 216 um in 54 fingers of 4 um, about 12.5 uA/um, which the vb replica in bias_gen copies.
@@ -67,7 +67,7 @@ XCB vss vbq vss vss sky130_fd_pr__nfet_01v8 L=1 W=4200 nf=150 ad=609 as=617.12 p
 * 1 pF each, bottom plate on the doubler side
 XCP outp dp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCN outn dn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-* 50 kohm to vcm
-XRP outp vcm vss sky130_fd_pr__res_high_po w=0.35 l=50.37
-XRN outn vcm vss sky130_fd_pr__res_high_po w=0.35 l=50.37
+* 50 kohm returns, each on its own port
+XRP outp retp vss sky130_fd_pr__res_high_po w=0.35 l=50.37
+XRN outn retn vss sky130_fd_pr__res_high_po w=0.35 l=50.37
 .ends ftd_stage

@@ -4,7 +4,7 @@
 
 xbias vdd vss en ib_det ib_ftd ib_g1 ib_g2 ib_g3 ib_sf vb vcm bias_gen
 xdet vdd vss en_idet ib_det det gate vbq det_bias
-xftd vdd vss ib_ftd gate vb vbq vcm a1p a1n ftd_stage
+xftd vdd vss ib_ftd gate vb vbq vcm vcm a1p a1n ftd_stage
 xg1 vdd vss ib_g1 a1p a1n a2p a2n gain_stage
 xg2 vdd vss ib_g2 a2p a2n a3p a3n gain_stage
 xg3 vdd vss ib_g3 a3p a3n a4p a4n gain_stage

@@ -35,6 +35,7 @@ VSS_SLOTS = (0, 2, 5, 7)
 CASCODE_ORDER = "PNNPNPPN"
 JUMPER = 2.2
 LOAD_GAP = 6.0
+RETURN_SPLIT = 1.0
 
 
 def alike(devices, names, keys=("model", "w", "l", "nf")):
@@ -96,7 +97,7 @@ def draw(schematic=SCHEMATIC):
     tail = alike(devices, ["XMTA", "XMTB"])
     load = alike(devices, ["XRLN", "XRLP"], ("model", "w", "l"))
     coupling = alike(devices, ["XCP", "XCN"], ("model", "w", "l"))
-    vcm_feed = alike(devices, ["XRP", "XRN"], ("model", "w", "l"))
+    return_feed = alike(devices, ["XRP", "XRN"], ("model", "w", "l"))
     diode = devices["XMB"]
     resistors = {name: devices[name]["l"] for name in ("XRC", "XRG23", "XRB", "XRT")}
     caps = {"vcas": devices["XCC"], "vbq": devices["XCB"], "tgate": devices["XCT"]}
@@ -130,12 +131,12 @@ def draw(schematic=SCHEMATIC):
     group_length = row_length(cascode_l, group)
     series_span = 2 * RESISTOR_PITCH + 0.35
     mim_gap = 2.5
-    vcm_x = mim_gap + coupling["w"] + 1.8
+    return_x = mim_gap + coupling["w"] + 1.8
 
     # widths
     stack_half = max(full_length / 2, half_length + GROUP_GAP + diode_length / 2,
                      len(CASCODE_ORDER) * (group_length + GROUP_GAP) / 2,
-                     vcm_x + series_span + 0.46) + MARGIN + 0.1
+                     return_x + series_span + 0.46) + MARGIN + 0.1
     column_left = stack_half + RING
     resistor_x = column_left + MARGIN + 0.6
     # two met3 lanes up the column; the second carries tgate low down and vcas higher up
@@ -267,14 +268,15 @@ def draw(schematic=SCHEMATIC):
     plates = {net: dv.cap_mim_m3_1(d, x, mim_y, coupling["w"], coupling["l"], strip=False)[0]
               for net, x in (("outn", -mim_gap - coupling["w"]), ("outp", mim_gap))}
 
-    # vcm resistors outside the capacitors, three segments each, output end lowest
-    vcm_bottom = mim_y + 0.3 + 2.08
-    vcm_ends = {}
+    # return resistors outside the capacitors, three segments each, output end lowest
+    return_bottom = mim_y + 0.3 + 2.08
+    return_ends = {}
     for net, drawing, unmap in (("outn", d, lambda box: box), ("outp", dv.Reflected(d, "mirror"), dv.mirror)):
-        first, last = dv.res_high_po_series(drawing, -vcm_x - 0.35, vcm_bottom, vcm_feed["l"], 3, -RESISTOR_PITCH)
-        vcm_ends[net] = (unmap(first), unmap(last))
-    vcm_y = mim_y + coupling["l"] + 0.2 + 1.5
-    top_inner = vcm_y + 0.9
+        first, last = dv.res_high_po_series(drawing, -return_x - 0.35, return_bottom, return_feed["l"], 3,
+                                            -RESISTOR_PITCH)
+        return_ends[net] = (unmap(first), unmap(last))
+    return_y = mim_y + coupling["l"] + 0.2 + 1.5
+    top_inner = return_y + 0.9
 
     # riser positions, which the narrower tail and cascode bands stretch to reach
     riser_xs = {"cn": [], "cp": [], "sa": [], "sb": [], "vss": []}
@@ -528,8 +530,8 @@ def draw(schematic=SCHEMATIC):
     d.box("met2", (rt_first[0] - 0.2, rt_first[1], rt_first[2] + 0.2, ibias_line[3]))
     pad_via(rt_first, rt_first[1], rt_first[1] + 0.6)
 
-    # outputs: capacitor top plates to the vcm resistors on met4
-    for net, (first, last) in vcm_ends.items():
+    # outputs: capacitor top plates to the return resistors on met4
+    for net, (first, last) in return_ends.items():
         sign = -1 if net == "outn" else 1
         stack_box = (first[0] - 0.2, first[1], first[2] + 0.2, first[1] + 1.2)
         dv.via(d, stack_box, "met1", "met4")
@@ -537,17 +539,21 @@ def draw(schematic=SCHEMATIC):
         inside = plate[2] - 1.0 if sign > 0 else plate[0] + 1.0
         d.box("met4", (min(stack_box[0], inside), stack_box[1], max(stack_box[2], inside), stack_box[3]))
 
-    # vcm line over the capacitors
-    d.box("met2", (-vcm_x - series_span, vcm_y - 0.3, vcm_x + series_span, vcm_y + 0.3))
-    for first, last in vcm_ends.values():
-        d.box("met1", (last[0], last[1], last[2], vcm_y + 0.3))
-        pad_via(last, vcm_y - 0.3, vcm_y + 0.3)
+    # return lines over the capacitors, one a side, split at the centre
+    return_lines = {}
+    for net, (first, last) in return_ends.items():
+        sign = -1 if net == "outn" else 1
+        ends = (sign * RETURN_SPLIT / 2, sign * (return_x + series_span))
+        return_lines[net] = d.box("met2", (min(ends), return_y - 0.3, max(ends), return_y + 0.3))
+        d.box("met1", (last[0], last[1], last[2], return_y + 0.3))
+        pad_via(last, return_y - 0.3, return_y + 0.3)
 
     # port labels
     d.label("met2", in_wire[0] + 0.3, middle(in_wire)[1], "in")
     d.label("met2", -stack_half + 1.0, middle(vdd_rail)[1], "vdd")
     d.label("met2", -stack_half + 1.0, middle(vss_rail)[1], "vss")
-    d.label("met2", 0, vcm_y, "vcm")
+    for net, port in (("outn", "retn"), ("outp", "retp")):
+        d.label("met2", *middle(return_lines[net]), port)
     for net, plate in plates.items():
         d.label("met4", *middle(plate), net)
     d.label("met2", stack_half + RING / 2, ibias_y, "ibias")

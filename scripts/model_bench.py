@@ -392,7 +392,7 @@ BLOCK_CHAIN = """
 xdetector det stim voc ratio detector vg={vgdet}
 xbias vdd 0 en ib_det ib_ftd ib_g1 ib_g2 ib_g3 ib_sf vb vcm bias_gen
 xdet vdd 0 en_idet ib_det det gate vbq det_bias
-xftd vdd 0 ib_ftd gate vb vbq vcm a1p a1n ftd_stage
+xftd vdd 0 ib_ftd gate vb vbq vcm vcm a1p a1n ftd_stage
 xg1 vdd 0 ib_g1 a1p a1n a2p a2n gain_stage
 xg2 vdd 0 ib_g2 a2p a2n a3p a3n gain_stage
 xg3 vdd 0 ib_g3 a3p a3n a4p a4n gain_stage
@@ -485,7 +485,7 @@ xdetector det stim voc ratio detector vg={{vgdet}}
 xbias vdd 0 en ib_det ib_ftd ib_g1 ib_g2 ib_g3 ib_sf vb vcm bias_gen
 xdet vdd 0 en_idet ib_det det gate vbq det_bias
 
-xftd vdd 0 ib_ftd gate vb vbq vcm f1p f1n ftd_stage
+xftd vdd 0 ib_ftd gate vb vbq vcm vcm f1p f1n ftd_stage
 cw_f1p f1p 0 8f
 cw_f1n f1n 0 8f
 

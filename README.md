@@ -33,8 +33,10 @@ The ft doubler's four devices are nfet_01v8_lvt, 216 um each in 4 um fingers at 
 flicker fit for the low-threshold flavour is some 2000 times lower than nfet_01v8's at 100 MHz, so their noise
 is thermal. Regular-threshold cascodes at L 0.2 um sit above them, with their gates on vcas, a node fed from vdd
 through 46 kohm and held by 11.4 pF, so it sits at vdd for headroom but does not carry supply ripple. The loads
-are 102 ohm, and the outputs are AC coupled (1 pF, 50 kohm to vcm). The quiet bias node vbq, which feeds M4, the
-g23 resistor and the 10 kohm gate resistor, is 33 pF behind 7.4 kohm.
+are 102 ohm, and the outputs are AC coupled (1 pF, 50 kohm to vcm). The far ends of the two 50 kohm returns are
+ports of their own (retp from outp, retn from outn), so that an offset correction can drive them, and the top
+level ties both to vcm. The quiet bias node vbq, which feeds M4, the g23 resistor and the 10 kohm gate resistor,
+is 33 pF behind 7.4 kohm.
 
 The gain stages are nfet_01v8_lvt pairs (48 um, L 0.16 um) with 240 ohm loads at 2.5 mA, and the buffer has
 low-threshold followers at 1.5 mA each, with its output at about 0.77 V. bias_gen gives the gain stages and the
