@@ -43,6 +43,11 @@ foreach model xftd.xm1.msky130_fd_pr__nfet_01v8_lvt xftd.xm2.msky130_fd_pr__nfet
   end
 end
 
+* Doubler loads
+let drop_n = v(vdd) - v(xdut.xftd.dn)
+let drop_p = v(vdd) - v(xdut.xftd.dp)
+echo "op xftd loads: drop $&drop_n V (dn), $&drop_p V (dp)"
+
 * Detector current source
 foreach device xdet.xms xdet.xmc
   set model = m.xdut.{$device}.msky130_fd_pr__pfet_01v8

@@ -35,6 +35,10 @@ VSS_SLOTS = (0, 2, 5, 7)
 CASCODE_ORDER = "PNNPNPPN"
 JUMPER = 2.2
 LOAD_GAP = 6.0
+# Neither the kit's res_generic_po model nor the extraction has the loads' end resistance,
+# so their heads carry as many contact rows as still lower it. The poly between rows keeps
+# the current in the first few, and six rows come within 1% of any larger number.
+LOAD_CONTACT_ROWS = 6
 RETURN_SPLIT = 1.0
 
 
@@ -209,12 +213,14 @@ def draw(schematic=SCHEMATIC):
     half = load["l"] / 2
     load_bottom = load_bar + RING + MARGIN + 2.0
     rows_y = (load_bottom, load_bottom + load["w"] + 1.0)
+    load_head = dv.generic_po_head(LOAD_CONTACT_ROWS)
     across = dv.Reflected(d, "transpose")
     load_pads = {}
     for row, y in zip(("bottom", "top"), rows_y):
         for side in (-1, 1):
-            x0 = LOAD_GAP / 2 + 0.71 if side > 0 else -LOAD_GAP / 2 - 0.71 - half
-            left, right = (dv.transpose(pad) for pad in dv.res_generic_po(across, y, x0, load["w"], half, rows=2))
+            x0 = LOAD_GAP / 2 + load_head if side > 0 else -LOAD_GAP / 2 - load_head - half
+            pads = dv.res_generic_po(across, y, x0, load["w"], half, rows=LOAD_CONTACT_ROWS)
+            left, right = (dv.transpose(pad) for pad in pads)
             load_pads[row, side] = {"inner": left if side > 0 else right, "outer": right if side > 0 else left}
     load_top = rows_y[1] + load["w"]
 
@@ -233,7 +239,7 @@ def draw(schematic=SCHEMATIC):
         d.box("met2", (x - JUMPER / 2, spans[0][0], x + JUMPER / 2, spans[1][1]))
 
     # dummy strips above and below the quad
-    quad_half = LOAD_GAP / 2 + 1.42 + half
+    quad_half = LOAD_GAP / 2 + 2 * load_head + half
     dummies = [(load_bottom - 1.5, load_bottom - 0.5), (load_top + 0.5, load_top + 1.5)]
     for low, high in dummies:
         d.box("poly", (-quad_half, low, quad_half, high))

@@ -156,8 +156,9 @@ make datasheet-plots  # signoff sim runs for the datasheet, plotted into doc/plo
 ```
 
 `signoff sim signoff/readout.toml BENCH --corner tt` runs one bench at one corner while designing. The op bench
-lists every signal device's operating point and margin above Vdsat, and must run with `--schematic`, because
-extraction renumbers devices. The block benches are tb_det_bias, tb_ftd_stage, tb_gain_stage, tb_sf_buffer and
+lists every signal device's operating point and margin above Vdsat and the doubler's load drop, and must run
+with `--schematic`, because extraction renumbers devices. signoff/crossings.toml carries it too, for the
+crossings. The block benches are tb_det_bias, tb_ftd_stage, tb_gain_stage, tb_sf_buffer and
 tb_bias_gen.
 
 ## Ports
@@ -275,7 +276,10 @@ In the doubler, M1 to M4 are two rows of 108 fingers with dummies at the ends. T
 half round and moved three fingers, so all four devices share one centroid, and M1's fingers line up across the
 gap so that both rows share one row of input heads. The cascodes are eight groups in a common-centroid order, the
 loads a cross-coupled quad of series halves, and the tails three rows of ABBA finger pairs with the diode at
-their centre. The MIMs sit above a vdd rail with their bottom plates on the doubler side, and the gate capacitors
+their centre. Neither the kit's res_generic_po model nor the extraction has the loads' end resistance, so each
+head carries six contact rows. More rows would not lower it, because the poly between rows keeps the current in
+the first few. The MIMs sit above a vdd rail with their bottom plates on the doubler side, and the two 50 kohm
+returns end on separate met2 lines along the top edge (retn on the left, retp on the right). The gate capacitors
 fill a column of 28 um fingers away from the signal path. The block is 17,728 um^2, about 60% of it capacitors.
 
 ![gain_stage layout](doc/gain_stage_layout.png)
