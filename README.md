@@ -33,8 +33,10 @@ The ft doubler's four devices are nfet_01v8_lvt, 216 um each in 4 um fingers at 
 flicker fit for the low-threshold flavour is some 2000 times lower than nfet_01v8's at 100 MHz, so their noise
 is thermal. Regular-threshold cascodes at L 0.2 um sit above them, with their gates on vcas, a node fed from vdd
 through 46 kohm and held by 11.4 pF, so it sits at vdd for headroom but does not carry supply ripple. The loads
-are 102 ohm, and the outputs are AC coupled (1 pF, 50 kohm to vcm). The quiet bias node vbq, which feeds M4, the
-g23 resistor and the 10 kohm gate resistor, is 33 pF behind 7.4 kohm.
+are 102 ohm, and the outputs are AC coupled (1 pF, 50 kohm to vcm). The far ends of the two 50 kohm returns are
+ports of their own (retp from outp, retn from outn), so that an offset correction can drive them, and the top
+level ties both to vcm. The quiet bias node vbq, which feeds M4, the g23 resistor and the 10 kohm gate resistor,
+is 33 pF behind 7.4 kohm.
 
 The gain stages are nfet_01v8_lvt pairs (48 um, L 0.16 um) with 240 ohm loads at 2.5 mA, and the buffer has
 low-threshold followers at 1.5 mA each, with its output at about 0.77 V. bias_gen gives the gain stages and the
@@ -162,8 +164,9 @@ make datasheet-plots  # signoff sim runs for the datasheet, plotted into doc/plo
 ```
 
 `signoff sim signoff/readout.toml BENCH --corner tt` runs one bench at one corner while designing. The op bench
-lists every signal device's operating point and margin above Vdsat, and must run with `--schematic`, because
-extraction renumbers devices. The block benches are tb_det_bias, tb_ftd_stage, tb_gain_stage, tb_sf_buffer and
+lists every signal device's operating point and margin above Vdsat and the doubler's load drop, and must run
+with `--schematic`, because extraction renumbers devices. signoff/crossings.toml carries it too, for the
+crossings. The block benches are tb_det_bias, tb_ftd_stage, tb_gain_stage, tb_sf_buffer and
 tb_bias_gen.
 
 ## Ports
@@ -297,7 +300,10 @@ In the doubler, M1 to M4 are two rows of 108 fingers with dummies at the ends. T
 half round and moved three fingers, so all four devices share one centroid, and M1's fingers line up across the
 gap so that both rows share one row of input heads. The cascodes are eight groups in a common-centroid order, the
 loads a cross-coupled quad of series halves, and the tails three rows of ABBA finger pairs with the diode at
-their centre. The MIMs sit above a vdd rail with their bottom plates on the doubler side, and the gate capacitors
+their centre. Neither the kit's res_generic_po model nor the extraction has the loads' end resistance, so each
+head carries six contact rows. More rows would not lower it, because the poly between rows keeps the current in
+the first few. The MIMs sit above a vdd rail with their bottom plates on the doubler side, and the two 50 kohm
+returns end on separate met2 lines along the top edge (retn on the left, retp on the right). The gate capacitors
 fill a column of 28 um fingers away from the signal path. The block is 17,728 um^2, about 60% of it capacitors.
 
 ![gain_stage layout](doc/gain_stage_layout.png)
