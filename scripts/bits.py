@@ -4,10 +4,10 @@ Each window is a PRBS-7 stream that starts at START_NS, with LEAD bits of lead-i
 and COUNT counted bits after them. The deck writes its windows to a file, one
 'window START_NS LEAD COUNT' line each. The chain's latency is found once, as the delay
 in [-half a bit, max-delay) that best correlates the output with the counted bits. A counted
-bit is wrong when the output at the middle of its bit time is not beyond a quarter
-of the swing that 26 dB would give, on the correct side of the mean of the counted
-samples, or when ready is low there.
-"""
+bit is decided at zero differential output, as a slicer would: it is wrong when the output
+at the middle of its bit time is not beyond a quarter of the swing that 26 dB would give,
+on the correct side of zero, or when ready is low there. The mean of the counted samples
+is printed but decides nothing."""
 
 import argparse
 import sys
@@ -73,8 +73,13 @@ def counted_bits(windows, bit_ns):
     return np.array(centres), np.array(expected)
 
 
-def check(time_ns, vout, centres, expected, vin_pp, bit_ns, max_delay_ns, ready=None, ready_high=None):
-    """Return (errors, delay_ns, mean, threshold) for the counted bits."""
+def margin(vin_pp):
+    """A quarter of the output swing that 26 dB would give for vin_pp at the detector."""
+    return vin_pp * 10 ** (REFERENCE_GAIN_DB / 20.0) / 4.0
+
+
+def latency(time_ns, vout, centres, expected, bit_ns, max_delay_ns):
+    """Delay from the source's bit centres to the output's, by correlation with the expected bits."""
     if centres.max() + max_delay_ns > time_ns[-1]:
         raise waveform.WaveError(f"the waveform ends at {time_ns[-1]:.2f} ns, before the last counted bit")
     signs = 2.0 * expected - 1.0
@@ -90,15 +95,23 @@ def check(time_ns, vout, centres, expected, vin_pp, bit_ns, max_delay_ns, ready=
         first -= 1
     while last < len(delays) - 1 and near[last + 1]:
         last += 1
-    delay = 0.5 * (delays[first] + delays[last])
+    return 0.5 * (delays[first] + delays[last])
 
+
+def wrong_bits(samples, expected, threshold):
+    """True for every sample that is not beyond the threshold on its bit's side of zero."""
+    return np.where(expected == 1, samples <= threshold, samples >= -threshold)
+
+
+def check(time_ns, vout, centres, expected, vin_pp, bit_ns, max_delay_ns, ready=None, ready_high=None):
+    """Return (errors, delay_ns, mean, threshold) for the counted bits."""
+    delay = latency(time_ns, vout, centres, expected, bit_ns, max_delay_ns)
     samples = np.interp(centres + delay, time_ns, vout)
-    mean = samples.mean()
-    threshold = vin_pp * 10 ** (REFERENCE_GAIN_DB / 20.0) / 4.0
-    wrong = np.where(expected == 1, samples - mean <= threshold, mean - samples <= threshold)
+    threshold = margin(vin_pp)
+    wrong = wrong_bits(samples, expected, threshold)
     if ready is not None:
         wrong |= np.interp(centres + delay, time_ns, ready) < ready_high
-    return int(wrong.sum()), delay, mean, threshold
+    return int(wrong.sum()), delay, samples.mean(), threshold
 
 
 def main(argv=None):

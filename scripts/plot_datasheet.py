@@ -209,8 +209,8 @@ def link(data, commit, out):
     time, vectors = waveform.read(point / "link_wave.txt", ["vout"])
     windows = bits.read_windows(point / "link_windows.txt")
     centres, expected = bits.counted_bits(windows, 1.0)
-    count, delay, mean, threshold = bits.check(time * 1e9, vectors["vout"], centres, expected,
-                                               float(settings["vin-pp"]), 1.0, 2.0)
+    count, delay, _, threshold = bits.check(time * 1e9, vectors["vout"], centres, expected,
+                                            float(settings["vin-pp"]), 1.0, 2.0)
     if count != errors:
         waveform.fail(f"{point}: {count} wrong bits here, {errors:g} in the bench")
 
@@ -218,14 +218,14 @@ def link(data, commit, out):
     grid = np.linspace(-1.0, 1.0, 201)
     for centre in centres:
         trace = np.interp(centre + delay + grid, time * 1e9, vectors["vout"])
-        axes.plot(grid, (trace - mean) * 1e3, color="tab:blue", alpha=0.2, linewidth=0.8, antialiased=False)
+        axes.plot(grid, trace * 1e3, color="tab:blue", alpha=0.2, linewidth=0.8, antialiased=False)
     for level in (threshold, -threshold):
         axes.axhline(level * 1e3, color="tab:red", linestyle="--", linewidth=1)
     axes.axvline(0, color="grey", linestyle=":")
     axes.text(0.03, threshold * 1e3 + 2, "bit checker's threshold", fontsize=8, color="tab:red")
     axes.set_xlim(-1, 1)
     axes.set_xlabel(f"Time from the sampling instant (ns), {delay:.2f} ns after the detector's bit centre")
-    axes.set_ylabel("Output about its mean (mV)")
+    axes.set_ylabel("Differential output (mV)")
     save(fig, [run], commit, out / "link_eye.png")
 
 

@@ -118,7 +118,7 @@ def test_inverted_stream_fails_every_bit():
 
 
 def test_half_swing_fails_and_double_passes():
-    # 26 dB of 2 mVpp is 39.9 mVpp; a bit needs 10 mV beyond the mean
+    # 26 dB of 2 mVpp is 39.9 mVpp; a bit needs 10 mV beyond zero
     pattern = prbs.prbs7(381)
     centres, expected = bits.counted_bits([(20.0, 254, 127)], 1.0)
     time, small = stream(pattern, 20.0, 0.3, 0.019)
@@ -127,19 +127,45 @@ def test_half_swing_fails_and_double_passes():
     assert bits.check(time, large, centres, expected, 2e-3, 1.0, 2.0)[0] == 0
 
 
+# The counted bits hold 64 ones and 63 zeros. With 20 mV of peak and a 10 mV margin,
+# an offset of 15 mV pushes every bit on the offset's far side inside the margin.
+@pytest.mark.parametrize("offset, errors", [(0.015, 63), (-0.015, 64), (0.005, 0), (-0.005, 0)])
+def test_offset_decided_at_zero(offset, errors):
+    pattern = prbs.prbs7(381)
+    centres, expected = bits.counted_bits([(20.0, 254, 127)], 1.0)
+    time, out = stream(pattern, 20.0, 0.3, 0.04, offset=offset)
+    found, delay, mean, threshold = bits.check(time, out, centres, expected, 2e-3, 1.0, 2.0)
+    assert found == errors
+    assert mean == pytest.approx(offset + 0.02 / 127, abs=1e-6)
+
+
+def test_offset_from_the_command_line(tmp_path):
+    pattern = prbs.prbs7(381)
+    time, out = stream(pattern, 20.0, 0.3, 0.04, offset=-0.012)
+    path = write_wave(tmp_path / "w.txt", time * 1e-9, vout=out)
+    done = run("bits.py", path, "--window", "20:254:127", "--vin-pp", "2e-3")
+    assert done.returncode == 0, done.stderr
+    result = figures(done.stdout)
+    assert result["errors"] == 64
+    assert result["errors_mean_mv"] == pytest.approx(-11.84, abs=0.01)
+
+
 def test_baseline_step_in_counted_bits_gives_errors():
+    # The step lifts the zeros of the second half to +30 mV
     pattern = prbs.prbs7(381)
     centres, expected = bits.counted_bits([(20.0, 254, 127)], 1.0)
     time, out = stream(pattern, 20.0, 0.3, 0.04, step_at_ns=20.0 + 254 + 64, step=0.05)
     errors, *_ = bits.check(time, out, centres, expected, 2e-3, 1.0, 2.0)
-    assert 40 < errors < 90
+    assert errors == pattern[254 + 64:].count(0)
 
 
-def test_baseline_step_in_lead_in_is_ignored():
+def test_baseline_step_in_lead_in_is_an_offset():
     pattern = prbs.prbs7(381)
     centres, expected = bits.counted_bits([(20.0, 254, 127)], 1.0)
     time, out = stream(pattern, 20.0, 0.3, 0.04, step_at_ns=100.0, step=0.05)
-    assert bits.check(time, out, centres, expected, 2e-3, 1.0, 2.0)[0] == 0
+    assert bits.check(time, out, centres, expected, 2e-3, 1.0, 2.0)[0] == 63
+    time, out = stream(pattern, 20.0, 0.3, 0.04, step_at_ns=100.0, step=-0.05)
+    assert bits.check(time, out, centres, expected, 2e-3, 1.0, 2.0)[0] == 64
 
 
 def test_ready_low_makes_counted_bits_wrong(tmp_path):

@@ -125,6 +125,16 @@ model row compares the real-number model with the same transistor chain, the log
 the flow rows from the routed control logic at the flow's own slow and fast corners. doc/datasheet.rst gives
 the same rows with their margins.
 
+### Bit checker
+
+The link and wake benches hand their output to scripts/bits.py, which decides every counted bit at zero
+differential output, as a slicer does. It finds the chain's latency once, by correlating the output with the
+counted bits, and samples each bit at the middle of its bit time plus that latency. A bit is wrong when the
+sample is not beyond a quarter of the swing that 26 dB would give on the correct side of zero (9.98 mV for
+2 mVpp at the detector), or when ready is low there. The mean of the counted samples is printed but decides
+nothing. For example, a clean 40 mVpp eye with 15 mV of offset gets every bit on the far side of the offset
+wrong.
+
 ## Model
 
 model/readout_model.sv is a real-number SystemVerilog model of the detector and the chain for Icarus,
@@ -212,7 +222,8 @@ within two clocks either way.
 The bench around the model slices every bit that is sent and sampled while ready is high, at the middle of the
 bit plus the chain's delay (the sum of the model's five pole time constants and half an edge, 0.17 ns with
 the typical parameters). A bit is wrong when it is not beyond a quarter of the swing that 26 dB would give, on the
-correct side of the mean of its window, as in scripts/bits.py, and each wrong bit counts as a failed check. The incident amplitude is computed from the
+correct side of the mean of its window, and each wrong bit counts as a failed check. Note that this differs from the
+transistor benches' checker, scripts/bits.py, which decides at zero. The incident amplitude is computed from the
 parameter file the way benches/detector.spice and the model compute the responsivity, and is scaled by
 (1 - Id/Isat) while en_idet is high to cancel the higher responsivity of the current-driven mode.
 
