@@ -42,6 +42,10 @@ crossings:
 benches/prbs7.spice: scripts/prbs.py
 	$(PYTHON) scripts/prbs.py > $@
 
+# 100 bits of 50 mVpp unipolar burst, then 400 bits of 2 mVpp data, in volts at the detector's open circuit
+benches/burst_pattern.spice: scripts/prbs.py
+	$(PYTHON) scripts/prbs.py --name burst_pattern --segment 100:0:0.05 --segment 400:-0.001:0.001 > $@
+
 rtl: build/rtl/readout_ctrl.vvp
 
 # Drawn blocks, from their klayout.db scripts (PYTHON_EXE must have the klayout module)

@@ -234,6 +234,88 @@ def test_missing_windows_file_fails(tmp_path):
         bits.read_windows(tmp_path / "none.txt")
 
 
+# Burst recovery
+
+def burst_record(tmp_path, delay_ns=0.4, offset=0.0, offset_bits=0, burst_pp=0.05, windows="window 20 100 400\n"):
+    """A clipped output during 100 burst bits, then 20 mV of peak for the 400 data bits,
+    with an offset on the first offset_bits of them."""
+    levels = np.array(prbs.segment_levels([(100, 0.0, burst_pp), (400, -0.001, 0.001)]))
+    time = np.arange(0.0, 525.0, 0.01)
+    source = np.floor(time - 20.0).astype(int)
+    voc = np.where((source >= 0) & (source < 500), levels[np.clip(source, 0, 499)], 0.0)
+    bit = np.floor(time - 20.0 - delay_ns).astype(int)
+    level = levels[np.clip(bit, 0, 499)]
+    vout = np.where(bit < 100, np.where(level > 0, 0.4, -0.4), 20.0 * level)
+    vout = np.where((bit >= 100) & (bit < 100 + offset_bits), vout + offset, vout)
+    vout = np.where((bit < 0) | (bit >= 500), 0.0, vout)
+    path = write_wave(tmp_path / "burst_wave.txt", time * 1e-9, vout=vout, voc=voc)
+    (tmp_path / "burst_windows.txt").write_text(windows)
+    return path
+
+
+def run_burst(tmp_path, path, *extra):
+    return run("burst.py", path, "--windows", tmp_path / "burst_windows.txt", "--vin-pp", "2e-3", "--burst-pp", "50e-3", *extra)
+
+
+def test_burst_without_wrong_bits_gives_zero(tmp_path):
+    done = run_burst(tmp_path, burst_record(tmp_path))
+    assert done.returncode == 0, done.stderr
+    result = figures(done.stdout)
+    assert result["recovery_ns"] == 0
+    assert result["wrong_bits"] == 0
+    assert result["delay_ns"] == pytest.approx(0.4, abs=0.05)
+    assert result["burst_vin_mvpp"] == pytest.approx(50.0, rel=1e-3)
+    assert result["data_vin_mvpp"] == pytest.approx(2.0, rel=1e-3)
+
+
+# Data bit 33 is a one and bit 39 a zero, so a low baseline over the first 34 bits
+# ends its wrong ones at 34 ns and a high one over the first 40 its wrong zeros at 40 ns
+@pytest.mark.parametrize("offset, offset_bits, wanted", [(-0.05, 34, 1), (0.05, 40, 0)])
+def test_burst_recovery_ends_at_the_last_wrong_bit(tmp_path, offset, offset_bits, wanted):
+    data = prbs.prbs7(500)[100:]
+    assert data[offset_bits - 1] == wanted
+    done = run_burst(tmp_path, burst_record(tmp_path, offset=offset, offset_bits=offset_bits))
+    assert done.returncode == 0, done.stderr
+    result = figures(done.stdout)
+    assert result["recovery_ns"] == offset_bits
+    assert result["wrong_bits"] == data[:offset_bits].count(wanted)
+
+
+@pytest.mark.parametrize("offset_bits", [400, 300])
+def test_burst_record_still_wrong_at_its_end_fails(tmp_path, offset_bits):
+    done = run_burst(tmp_path, burst_record(tmp_path, offset=-0.05, offset_bits=offset_bits))
+    assert done.returncode != 0
+    assert "still wrong" in done.stderr
+    assert "recovery_ns" not in done.stdout
+
+
+def test_burst_of_the_wrong_swing_fails(tmp_path):
+    done = run_burst(tmp_path, burst_record(tmp_path, burst_pp=0.025))
+    assert done.returncode != 0
+    assert "burst swing" in done.stderr
+
+
+@pytest.mark.parametrize("windows", ["window 20 100 400\nwindow 600 100 400\n", "window 20 0 400\n", "window 20 100\n"])
+def test_burst_needs_one_window_with_a_burst(tmp_path, windows):
+    done = run_burst(tmp_path, burst_record(tmp_path, windows=windows))
+    assert done.returncode != 0
+    assert "recovery_ns" not in done.stdout
+
+
+def test_burst_missing_or_garbled_wave_fails(tmp_path):
+    path = burst_record(tmp_path)
+    done = run_burst(tmp_path, tmp_path / "none.txt")
+    assert done.returncode != 0
+    assert "cannot read" in done.stderr
+    lines = path.read_text().splitlines()
+    lines[2000] = lines[2000].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    done = run_burst(tmp_path, path)
+    assert done.returncode != 0
+    assert "not a number" in done.stderr
+    assert "recovery_ns" not in done.stdout
+
+
 # Compression
 
 def compressing_wave(gain, clip, amplitudes, freq=200e6, step_ns=50.0, offset=0.0):
