@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 LAYOUTS := $(filter-out layout/devices.py,$(wildcard layout/*.py))
 GDS := $(patsubst layout/%.py,build/gds/%.gds,$(LAYOUTS))
 
-.PHONY: all characterise crossings rtl gds plots datasheet-plots datasheet-table logic-test logic flow model-params model-ber model-eye unit-test signoff pending test clean
+.PHONY: all characterise crossings rtl gds plots datasheet-plots datasheet-table noise-sensitivity logic-test logic flow model-params model-ber model-eye unit-test signoff pending test clean
 
 all: characterise
 
@@ -87,6 +87,18 @@ datasheet-table:
 	@test -s build/signoff/readout/spec/values.csv || { echo "no signoff run in build/signoff/readout"; exit 1; }
 	{ echo ".. Written by 'make datasheet-table' (scripts/datasheet_table.py) from the signoff run of commit $(RUN_COMMIT)"; echo; \
 	  $(PYTHON) scripts/datasheet_table.py build/signoff/readout; } > doc/datasheet_rows.rst
+
+# Noise at tt and at the worst noise crossing with the low-threshold devices' flicker fit
+# changed, outside CI. The kit's case is the signoff run, the others rerun its netlist.
+NOISE_RUNS := tt=build/signoff/readout.sim.noise/spec/noise/tt \
+  slow_hot_rlow=build/signoff/crossings.sim.noise/spec/noise/slow_hot_rlow
+
+noise-sensitivity: gds
+	rm -rf build/signoff/readout.sim.noise build/signoff/crossings.sim.noise
+	signoff sim signoff/readout.toml noise --corner tt -j 1 > /dev/null 2>&1; true
+	signoff sim signoff/crossings.toml noise --corner slow_hot_rlow -j 1 > /dev/null 2>&1; true
+	$(PYTHON) scripts/noise_sensitivity.py $(addprefix --run ,$(NOISE_RUNS)) --jobs $(SIM_CORES) \
+	  --commit $(RUN_COMMIT) --out doc/noise_sensitivity.rst
 
 # Real-number model: a typical-corner parameter file for other benches, and long records outside CI
 MODEL_RUN := build/signoff/readout.sim.model/spec/model/tt

@@ -473,6 +473,119 @@ def test_noise_missing_file_fails(tmp_path):
     assert done.returncode != 0
 
 
+# Noise sensitivity to the flicker fit
+
+import noise_sensitivity  # noqa: E402
+
+MODEL_FILE = """* two low-threshold bins and one regular
+.subckt  sky130_fd_pr__nfet_01v8_lvt  d g s b  mult=1
+.model nlowvt_model.1 nmos
++ level = 54 noia = 9E41
++ noib = 1E27 noic = 8E11 em = 4.1E7
++ af = 1 ef = 1.2 kf = 0
++ lintnoi = -3E-7 tnoia = 2.5E7
+.model nlowvt_model.2 nmos
++ level = 54 noia = 9E41 noib = 1E27 noic = 8E11 em = 4.1E7 ef = 1.2 lintnoi = -3E-7 tnoia = 2.5E7
+.ends sky130_fd_pr__nfet_01v8_lvt
+.subckt  sky130_fd_pr__nfet_01v8  d g s b  mult=1
+.model nshort_model.1 nmos
++ noia = 2.5E42 noib = 0 noic = 0 em = 4.1E7 ef = 0.84 lintnoi = -1E-7
+.ends sky130_fd_pr__nfet_01v8
+"""
+
+
+def test_flicker_fit_of_each_device():
+    low, cards = noise_sensitivity.flicker_fit(MODEL_FILE, noise_sensitivity.LOW)
+    assert cards == 2
+    assert low == {"noia": 9e41, "noib": 1e27, "noic": 8e11, "em": 4.1e7, "ef": 1.2, "lintnoi": -3e-7}
+    regular, cards = noise_sensitivity.flicker_fit(MODEL_FILE, noise_sensitivity.REGULAR)
+    assert cards == 1
+    assert regular["ef"] == 0.84 and regular["noia"] == 2.5e42
+
+
+@pytest.mark.parametrize("old, new", [("ef = 1.2 lintnoi", "ef = 1.1 lintnoi"), ("ef = 1.2 lintnoi", "lintnoi")])
+def test_flicker_fit_must_be_the_same_in_every_bin(old, new):
+    with pytest.raises(waveform.WaveError):
+        noise_sensitivity.flicker_fit(MODEL_FILE.replace(old, new), noise_sensitivity.LOW)
+
+
+def test_changed_fit_reaches_only_the_named_device():
+    fit = {"noia": 1e40, "noib": 2e26, "noic": 3e11, "em": 5e7, "ef": 1.0, "lintnoi": -2e-7}
+    text = noise_sensitivity.with_fit(MODEL_FILE, noise_sensitivity.LOW, fit)
+    assert noise_sensitivity.flicker_fit(text, noise_sensitivity.LOW)[0] == pytest.approx(fit)
+    assert noise_sensitivity.flicker_fit(text, noise_sensitivity.REGULAR) == \
+        noise_sensitivity.flicker_fit(MODEL_FILE, noise_sensitivity.REGULAR)
+    assert text.count("tnoia = 2.5E7") == 2
+
+
+def test_one_over_f_keeps_the_density_at_its_frequency():
+    low, _ = noise_sensitivity.flicker_fit(MODEL_FILE, noise_sensitivity.LOW)
+    changed = noise_sensitivity.one_over_f(low, 1e4)
+    assert changed["ef"] == 1.0
+    assert changed["em"] == low["em"] and changed["lintnoi"] == low["lintnoi"]
+    for key in ("noia", "noib", "noic"):
+        assert changed[key] / 1e4 == pytest.approx(low[key] / 1e4 ** 1.2)
+        assert (changed[key] / 1e8) / (low[key] / 1e8 ** 1.2) == pytest.approx(10 ** 0.8)
+
+
+def noise_run(folder, vn="3.41", lines=None):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.log").write_text(f"gain from voc at 100 MHz 50\nvn_nv = {vn}\n")
+    detail = lines if lines is not None else [
+        "frequency = 1.0000000000e+08",
+        "onoise.m.xdut.xftd.x6.msky130_fd_pr__nfet_01v8_lvt = 9.0e-09",
+        "onoise.m.xdut.xftd.x6.msky130_fd_pr__nfet_01v8_lvt.1overf = 3.0e-09",
+        "onoise.m.xdut.xftd.x6.msky130_fd_pr__nfet_01v8_lvt.id = 8.0e-09",
+        "onoise.m.xdut.xg1.x1.msky130_fd_pr__nfet_01v8_lvt.1overf = 4.0e-09",
+        "onoise.m.xdut.xftd.x9.msky130_fd_pr__nfet_01v8.1overf = 7.0e-09",
+        "onoise_spectrum = 1.7e-07",
+        "voc_gain 50",
+    ]
+    (folder / "noise_detail.txt").write_text("\n".join(detail) + "\n")
+    return folder
+
+
+def test_noise_figures_known_answer(tmp_path):
+    vn, flicker, frequency = noise_sensitivity.noise_figures(noise_run(tmp_path / "tt"))
+    assert vn == 3.41
+    assert flicker == pytest.approx(0.1)
+    assert frequency == 1e8
+
+
+@pytest.mark.parametrize("vn, lines", [("", None), ("3.41", ["frequency = 1e8", "voc_gain 50"]),
+                                       ("3.41", ["onoise.m.x.msky130_fd_pr__nfet_01v8_lvt.1overf = 1e-9"])])
+def test_noise_figures_refuse_a_garbled_run(tmp_path, vn, lines):
+    with pytest.raises(waveform.WaveError):
+        noise_sensitivity.noise_figures(noise_run(tmp_path / "tt", vn, lines))
+
+
+def test_noise_figures_of_a_missing_run_fail(tmp_path):
+    with pytest.raises(waveform.WaveError):
+        noise_sensitivity.noise_figures(tmp_path / "none")
+
+
+@pytest.mark.parametrize("deck", ["* no models\n", ".include /kit/models_fet.spice\n.include /kit/models_fet.spice\n"])
+def test_run_deck_needs_one_model_file(deck):
+    with pytest.raises(waveform.WaveError):
+        noise_sensitivity.kit_models(deck)
+
+
+def test_document_takes_the_worst_corner_in_either_order():
+    fits = (noise_sensitivity.flicker_fit(MODEL_FILE, noise_sensitivity.LOW)[0],
+            noise_sensitivity.flicker_fit(MODEL_FILE, noise_sensitivity.REGULAR)[0])
+    results = {("a", "kit"): (3.0, 0.1, 1e8), ("a", "one_over_f"): (3.01, 0.25, 1e8), ("a", "regular"): (3.4, 1.9, 1e8),
+               ("b", "kit"): (3.4, 0.1, 1e8), ("b", "one_over_f"): (3.41, 0.25, 1e8), ("b", "regular"): (3.9, 1.9, 1e8)}
+    runs = [("a", Path("build/signoff/readout.sim.noise/spec/noise/a")),
+            ("b", Path("build/signoff/crossings.sim.noise/spec/noise/b"))]
+    for order in (runs, runs[::-1]):
+        text = noise_sensitivity.document(results, fits, 1e4, order, "abc", "make noise-sensitivity")
+        # 3.5^2 - 3.4^2 = 0.69 nV^2/Hz over 0.01 of flicker power
+        assert "At b the margin to the specification's 3.5 nV/rtHz is 0.69 nV^2/Hz" in text
+        assert "up to 70 times the kit's fit" in text
+        assert "regular-threshold fit gives 3.90 nV/rtHz, over the limit." in text
+        assert "``signoff sim signoff/crossings.toml noise --corner b``" in text
+
+
 # Crossings report
 
 
