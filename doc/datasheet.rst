@@ -190,6 +190,13 @@ The link row is met at every corner with PRBS-7, whose longest run is 7 bits.
 The link chip must use a DC-balanced line code. Over PRBS-15 at 2 mVpp the
 model at tt received 1 bit of 32,267 wrong, at 1 mVpp 70 (doc/model_ber.rst).
 
+*Strong bursts.* A 50 mVpp unipolar burst of 100 ns at 1 Gb/s shifts the
+output's baseline through both couplings, and 2 mVpp data that follows it,
+decided at zero, is received wrong for 133 ns at tt and 185 ns at slow_cold
+(burst bench, ``signoff sim signoff/readout.toml burst --corner tt`` and the
+same at slow_cold, commit e1eea10, extracted). The burst_recovery row allows
+250 ns at every corner. slow_hot and fast_cold were not run for this figure.
+
 *Detector current.* The current-driven mode takes 2.51 to 3.71 uA over the
 corners, a sixteenth of the Vgs/R current of bias_gen, so Id/Isat of the bench
 detector at its gate bias of 0.4 V is 0.402 to 0.594 over the corners, 0.382 to
@@ -210,12 +217,24 @@ kit's flicker model for nfet_01v8_lvt, whose fit is extrapolated four to five
 decades to 100 MHz and reads about 2000 times lower than nfet_01v8's there. The
 10 kohm gate-bias resistor alone gives about 1.95 nV/rtHz of the 3.41 at the
 worst crossing, so the 2.5 nV/rtHz stretch is out of reach with that resistor.
+A sensitivity run (``make noise-sensitivity`` at commit 546e662,
+doc/noise_sensitivity.rst) gives 2.73 to 3.32 nV/rtHz at tt and 3.41 to 3.92 at
+ss, 85 C, 1.71 V with low resistors, from the kit's fit to nfet_01v8's fit in
+the low-threshold devices, and 3.42 there with their flicker noise extrapolated
+as 1/f from 10 kHz. The noise row therefore holds unless that flicker power
+at 100 MHz is some 78 times the kit's fit or more.
 ngspice's devices are silent in transient, so the link and model bit errors
 include noise only where the model adds it.
 
 *Offset.* There is no trim. The untrimmed output offset over 20 mismatch
 samples at tt spans -93.8 to +117.3 mV, which the limiting amplifier that
-follows must tolerate or cancel.
+follows must tolerate or cancel. The link and wake benches now decide every
+bit at zero differential output, as a slicer does, but run without mismatch, so
+this offset is not in their figures. The link and wake rows above come from a
+checker that decided at the mean of the counted bits. Decided at zero, the link
+at tt still gets every bit right (``signoff sim signoff/readout.toml link
+--corner tt``, commit b9bf8e5, extracted). The other corners and the wake bench
+were not rerun.
 
 What changed against the 130 nm receiver
 ----------------------------------------

@@ -86,7 +86,11 @@ fast_cold (ff, 1.89 V, 0 C, resistors low).
 
 Every binding row in this table is met, and the stretch rows gate nothing. The noise stretch is not reached:
 at ss, 85 C, 1.71 V and low resistors the 10 kohm gate resistor alone gives about 1.95 nV/rtHz of the 3.41. The noise figure
-rests on the kit's flicker model for nfet_01v8_lvt, extrapolated four to five decades to 100 MHz. On the
+rests on the kit's flicker model for nfet_01v8_lvt, extrapolated four to five decades to 100 MHz.
+`make noise-sensitivity` reruns the noise bench with that fit changed (doc/noise_sensitivity.rst). At ss, 85 C,
+1.71 V and low resistors the noise is 3.42 nV/rtHz with the low-threshold flicker noise extrapolated as 1/f from
+10 kHz, and 3.92 with nfet_01v8's fit, so the row holds unless the low-threshold devices' flicker power at 100 MHz
+is some 78 times the kit's or more. On the
 schematics alone (`signoff sim signoff/readout.toml ac --schematic`) the bandwidth is 1.897, 1.664, 1.733 and
 2.107 GHz at the four corners, so extraction costs about 12%. The untrimmed output offset over the 20 samples
 spans -94 to +117 mV (53 mV rms).
@@ -132,8 +136,36 @@ differential output, as a slicer does. It finds the chain's latency once, by cor
 counted bits, and samples each bit at the middle of its bit time plus that latency. A bit is wrong when the
 sample is not beyond a quarter of the swing that 26 dB would give on the correct side of zero (9.98 mV for
 2 mVpp at the detector), or when ready is low there. The mean of the counted samples is printed but decides
-nothing. For example, a clean 40 mVpp eye with 15 mV of offset gets every bit on the far side of the offset
-wrong.
+nothing. For example, a clean 40 mVpp eye gets every zero wrong with +15 mV of offset and every one wrong
+with -15 mV.
+
+The link and wake figures in the table above come from the checker as it was in that CI run, which decided at
+the mean of the counted samples. With decisions at zero, `signoff sim signoff/readout.toml link --corner tt`
+at commit b9bf8e5 gave 0 wrong bits of 127, with a mean of -0.005 mV (extracted as above). The
+other corners and the wake bench were not rerun. Both benches run without mismatch, so the untrimmed offset
+above is not in their figures.
+
+### Burst recovery
+
+The burst bench (benches/burst.spice, current-driven mode) sends 100 bits of a 50 mVpp unipolar burst at
+1 Gb/s, PRBS-7 bits as 0 and +50 mV at the detector's open circuit, so that the burst rides on its own mean of
+about 25 mV. The same PRBS-7 stream then goes on as 400 bits of 2 mVpp data (+-1 mV). Both come from one
+pattern file, benches/burst_pattern.spice, written by scripts/prbs.py (`make benches/burst_pattern.spice`).
+The input network's spike comes back from the doubler's output coupling as a long undershoot and overshoot of
+the output's baseline, and data bits are wrong until it has decayed below the eye. scripts/burst.py decides
+every data bit at zero with the margin of scripts/bits.py and prints recovery_ns, the time from the end of the
+burst to the end of the last wrong data bit, both at the source. It takes the latency from the last 127 bits,
+and if any of those is wrong it prints no figure, because the record then does not show the recovery.
+
+| Row | Limit | tt | slow_cold | Bench |
+|---|---|---|---|---|
+| burst_recovery, time to the last wrong bit after the burst | 250 ns max | 133 | 185 | burst |
+
+These come from `signoff sim signoff/readout.toml burst --corner tt -j 2` and the same at slow_cold, at
+commit e1eea10, with the drawn blocks extracted as above. The runs took 4 min 25 s and 4 min 30 s of CPU
+(4 min 52 s and 4 min 45 s of wall time). 64 and 72 of the 400 data bits were wrong, the last of them zeros
+sampled while the output's baseline was still 10 mV or more high. The row applies at every corner, but
+slow_hot and fast_cold were not run yet.
 
 ## Model
 
@@ -160,6 +192,7 @@ make test       # layouts, control-logic test, unit tests, then signoff run on e
 make crossings  # each block's own bench at the four crossings, written to doc/crossings.rst
 make plots      # pictures of the drawn blocks in doc/
 make datasheet-plots  # signoff sim runs for the datasheet, plotted into doc/plots/
+make noise-sensitivity  # the noise bench with other flicker fits, written to doc/noise_sensitivity.rst
 .ci/run         # what CI runs: installs what the tests use, then make test
 ```
 
@@ -303,7 +336,7 @@ is a device in the extracted netlist, which is why the tails, cascodes and gate 
 | cells/ | one SPICE subcircuit a block, and the top level readout.spice with wire loads |
 | layout/ | klayout.db drawings of the drawn blocks and their device primitives |
 | benches/ | ngspice decks: whole-circuit benches, block benches, the detector model |
-| scripts/ | measurements (bit checker, compression fit, settling, noise contributors, flow figures), the model bench and its long records, the PRBS generator, the crossings report, the datasheet table and plots, and the layout picture |
+| scripts/ | measurements (bit checker, burst recovery, compression fit, settling, noise contributors, noise sensitivity, flow figures), the model bench and its long records, the PRBS generator, the crossings report, the datasheet table and plots, and the layout picture |
 | model/ | real-number model of the detector and chain |
 | rtl/, tb/ | control logic, its sequence test, the logic bench around the model, the reset test and the model's Icarus benches |
 | flow/ | the stock OpenROAD flow's configuration, constraints and run script for the control logic |
