@@ -118,7 +118,7 @@ def test_inverted_stream_fails_every_bit():
 
 
 def test_half_swing_fails_and_double_passes():
-    # 26 dB of 2 mVpp is 39.9 mVpp; a bit needs 10 mV beyond the mean
+    # 26 dB of 2 mVpp is 39.9 mVpp; a bit needs 10 mV beyond zero
     pattern = prbs.prbs7(381)
     centres, expected = bits.counted_bits([(20.0, 254, 127)], 1.0)
     time, small = stream(pattern, 20.0, 0.3, 0.019)
@@ -127,19 +127,45 @@ def test_half_swing_fails_and_double_passes():
     assert bits.check(time, large, centres, expected, 2e-3, 1.0, 2.0)[0] == 0
 
 
+# The counted bits hold 64 ones and 63 zeros. With 20 mV of peak and a 10 mV margin,
+# an offset of 15 mV pushes every bit on the offset's far side inside the margin.
+@pytest.mark.parametrize("offset, errors", [(0.015, 63), (-0.015, 64), (0.005, 0), (-0.005, 0)])
+def test_offset_decided_at_zero(offset, errors):
+    pattern = prbs.prbs7(381)
+    centres, expected = bits.counted_bits([(20.0, 254, 127)], 1.0)
+    time, out = stream(pattern, 20.0, 0.3, 0.04, offset=offset)
+    found, delay, mean, threshold = bits.check(time, out, centres, expected, 2e-3, 1.0, 2.0)
+    assert found == errors
+    assert mean == pytest.approx(offset + 0.02 / 127, abs=1e-6)
+
+
+def test_offset_from_the_command_line(tmp_path):
+    pattern = prbs.prbs7(381)
+    time, out = stream(pattern, 20.0, 0.3, 0.04, offset=-0.012)
+    path = write_wave(tmp_path / "w.txt", time * 1e-9, vout=out)
+    done = run("bits.py", path, "--window", "20:254:127", "--vin-pp", "2e-3")
+    assert done.returncode == 0, done.stderr
+    result = figures(done.stdout)
+    assert result["errors"] == 64
+    assert result["errors_mean_mv"] == pytest.approx(-11.84, abs=0.01)
+
+
 def test_baseline_step_in_counted_bits_gives_errors():
+    # The step lifts the zeros of the second half to +30 mV
     pattern = prbs.prbs7(381)
     centres, expected = bits.counted_bits([(20.0, 254, 127)], 1.0)
     time, out = stream(pattern, 20.0, 0.3, 0.04, step_at_ns=20.0 + 254 + 64, step=0.05)
     errors, *_ = bits.check(time, out, centres, expected, 2e-3, 1.0, 2.0)
-    assert 40 < errors < 90
+    assert errors == pattern[254 + 64:].count(0)
 
 
-def test_baseline_step_in_lead_in_is_ignored():
+def test_baseline_step_in_lead_in_is_an_offset():
     pattern = prbs.prbs7(381)
     centres, expected = bits.counted_bits([(20.0, 254, 127)], 1.0)
     time, out = stream(pattern, 20.0, 0.3, 0.04, step_at_ns=100.0, step=0.05)
-    assert bits.check(time, out, centres, expected, 2e-3, 1.0, 2.0)[0] == 0
+    assert bits.check(time, out, centres, expected, 2e-3, 1.0, 2.0)[0] == 63
+    time, out = stream(pattern, 20.0, 0.3, 0.04, step_at_ns=100.0, step=-0.05)
+    assert bits.check(time, out, centres, expected, 2e-3, 1.0, 2.0)[0] == 64
 
 
 def test_ready_low_makes_counted_bits_wrong(tmp_path):
@@ -206,6 +232,88 @@ def test_garbled_windows_file_fails(tmp_path, text):
 def test_missing_windows_file_fails(tmp_path):
     with pytest.raises(waveform.WaveError, match="cannot read"):
         bits.read_windows(tmp_path / "none.txt")
+
+
+# Burst recovery
+
+def burst_record(tmp_path, delay_ns=0.4, offset=0.0, offset_bits=0, burst_pp=0.05, windows="window 20 100 400\n"):
+    """A clipped output during 100 burst bits, then 20 mV of peak for the 400 data bits,
+    with an offset on the first offset_bits of them."""
+    levels = np.array(prbs.segment_levels([(100, 0.0, burst_pp), (400, -0.001, 0.001)]))
+    time = np.arange(0.0, 525.0, 0.01)
+    source = np.floor(time - 20.0).astype(int)
+    voc = np.where((source >= 0) & (source < 500), levels[np.clip(source, 0, 499)], 0.0)
+    bit = np.floor(time - 20.0 - delay_ns).astype(int)
+    level = levels[np.clip(bit, 0, 499)]
+    vout = np.where(bit < 100, np.where(level > 0, 0.4, -0.4), 20.0 * level)
+    vout = np.where((bit >= 100) & (bit < 100 + offset_bits), vout + offset, vout)
+    vout = np.where((bit < 0) | (bit >= 500), 0.0, vout)
+    path = write_wave(tmp_path / "burst_wave.txt", time * 1e-9, vout=vout, voc=voc)
+    (tmp_path / "burst_windows.txt").write_text(windows)
+    return path
+
+
+def run_burst(tmp_path, path, *extra):
+    return run("burst.py", path, "--windows", tmp_path / "burst_windows.txt", "--vin-pp", "2e-3", "--burst-pp", "50e-3", *extra)
+
+
+def test_burst_without_wrong_bits_gives_zero(tmp_path):
+    done = run_burst(tmp_path, burst_record(tmp_path))
+    assert done.returncode == 0, done.stderr
+    result = figures(done.stdout)
+    assert result["recovery_ns"] == 0
+    assert result["wrong_bits"] == 0
+    assert result["delay_ns"] == pytest.approx(0.4, abs=0.05)
+    assert result["burst_vin_mvpp"] == pytest.approx(50.0, rel=1e-3)
+    assert result["data_vin_mvpp"] == pytest.approx(2.0, rel=1e-3)
+
+
+# Data bit 33 is a one and bit 39 a zero, so a low baseline over the first 34 bits
+# ends its wrong ones at 34 ns and a high one over the first 40 its wrong zeros at 40 ns
+@pytest.mark.parametrize("offset, offset_bits, wanted", [(-0.05, 34, 1), (0.05, 40, 0)])
+def test_burst_recovery_ends_at_the_last_wrong_bit(tmp_path, offset, offset_bits, wanted):
+    data = prbs.prbs7(500)[100:]
+    assert data[offset_bits - 1] == wanted
+    done = run_burst(tmp_path, burst_record(tmp_path, offset=offset, offset_bits=offset_bits))
+    assert done.returncode == 0, done.stderr
+    result = figures(done.stdout)
+    assert result["recovery_ns"] == offset_bits
+    assert result["wrong_bits"] == data[:offset_bits].count(wanted)
+
+
+@pytest.mark.parametrize("offset_bits", [400, 300])
+def test_burst_record_still_wrong_at_its_end_fails(tmp_path, offset_bits):
+    done = run_burst(tmp_path, burst_record(tmp_path, offset=-0.05, offset_bits=offset_bits))
+    assert done.returncode != 0
+    assert "still wrong" in done.stderr
+    assert "recovery_ns" not in done.stdout
+
+
+def test_burst_of_the_wrong_swing_fails(tmp_path):
+    done = run_burst(tmp_path, burst_record(tmp_path, burst_pp=0.025))
+    assert done.returncode != 0
+    assert "burst swing" in done.stderr
+
+
+@pytest.mark.parametrize("windows", ["window 20 100 400\nwindow 600 100 400\n", "window 20 0 400\n", "window 20 100\n"])
+def test_burst_needs_one_window_with_a_burst(tmp_path, windows):
+    done = run_burst(tmp_path, burst_record(tmp_path, windows=windows))
+    assert done.returncode != 0
+    assert "recovery_ns" not in done.stdout
+
+
+def test_burst_missing_or_garbled_wave_fails(tmp_path):
+    path = burst_record(tmp_path)
+    done = run_burst(tmp_path, tmp_path / "none.txt")
+    assert done.returncode != 0
+    assert "cannot read" in done.stderr
+    lines = path.read_text().splitlines()
+    lines[2000] = lines[2000].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    done = run_burst(tmp_path, path)
+    assert done.returncode != 0
+    assert "not a number" in done.stderr
+    assert "recovery_ns" not in done.stdout
 
 
 # Compression
@@ -363,6 +471,119 @@ def test_noise_without_gain_fails(tmp_path):
 def test_noise_missing_file_fails(tmp_path):
     done = run("noise_top.py", tmp_path / "none.txt")
     assert done.returncode != 0
+
+
+# Noise sensitivity to the flicker fit
+
+import noise_sensitivity  # noqa: E402
+
+MODEL_FILE = """* two low-threshold bins and one regular
+.subckt  sky130_fd_pr__nfet_01v8_lvt  d g s b  mult=1
+.model nlowvt_model.1 nmos
++ level = 54 noia = 9E41
++ noib = 1E27 noic = 8E11 em = 4.1E7
++ af = 1 ef = 1.2 kf = 0
++ lintnoi = -3E-7 tnoia = 2.5E7
+.model nlowvt_model.2 nmos
++ level = 54 noia = 9E41 noib = 1E27 noic = 8E11 em = 4.1E7 ef = 1.2 lintnoi = -3E-7 tnoia = 2.5E7
+.ends sky130_fd_pr__nfet_01v8_lvt
+.subckt  sky130_fd_pr__nfet_01v8  d g s b  mult=1
+.model nshort_model.1 nmos
++ noia = 2.5E42 noib = 0 noic = 0 em = 4.1E7 ef = 0.84 lintnoi = -1E-7
+.ends sky130_fd_pr__nfet_01v8
+"""
+
+
+def test_flicker_fit_of_each_device():
+    low, cards = noise_sensitivity.flicker_fit(MODEL_FILE, noise_sensitivity.LOW)
+    assert cards == 2
+    assert low == {"noia": 9e41, "noib": 1e27, "noic": 8e11, "em": 4.1e7, "ef": 1.2, "lintnoi": -3e-7}
+    regular, cards = noise_sensitivity.flicker_fit(MODEL_FILE, noise_sensitivity.REGULAR)
+    assert cards == 1
+    assert regular["ef"] == 0.84 and regular["noia"] == 2.5e42
+
+
+@pytest.mark.parametrize("old, new", [("ef = 1.2 lintnoi", "ef = 1.1 lintnoi"), ("ef = 1.2 lintnoi", "lintnoi")])
+def test_flicker_fit_must_be_the_same_in_every_bin(old, new):
+    with pytest.raises(waveform.WaveError):
+        noise_sensitivity.flicker_fit(MODEL_FILE.replace(old, new), noise_sensitivity.LOW)
+
+
+def test_changed_fit_reaches_only_the_named_device():
+    fit = {"noia": 1e40, "noib": 2e26, "noic": 3e11, "em": 5e7, "ef": 1.0, "lintnoi": -2e-7}
+    text = noise_sensitivity.with_fit(MODEL_FILE, noise_sensitivity.LOW, fit)
+    assert noise_sensitivity.flicker_fit(text, noise_sensitivity.LOW)[0] == pytest.approx(fit)
+    assert noise_sensitivity.flicker_fit(text, noise_sensitivity.REGULAR) == \
+        noise_sensitivity.flicker_fit(MODEL_FILE, noise_sensitivity.REGULAR)
+    assert text.count("tnoia = 2.5E7") == 2
+
+
+def test_one_over_f_keeps_the_density_at_its_frequency():
+    low, _ = noise_sensitivity.flicker_fit(MODEL_FILE, noise_sensitivity.LOW)
+    changed = noise_sensitivity.one_over_f(low, 1e4)
+    assert changed["ef"] == 1.0
+    assert changed["em"] == low["em"] and changed["lintnoi"] == low["lintnoi"]
+    for key in ("noia", "noib", "noic"):
+        assert changed[key] / 1e4 == pytest.approx(low[key] / 1e4 ** 1.2)
+        assert (changed[key] / 1e8) / (low[key] / 1e8 ** 1.2) == pytest.approx(10 ** 0.8)
+
+
+def noise_run(folder, vn="3.41", lines=None):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.log").write_text(f"gain from voc at 100 MHz 50\nvn_nv = {vn}\n")
+    detail = lines if lines is not None else [
+        "frequency = 1.0000000000e+08",
+        "onoise.m.xdut.xftd.x6.msky130_fd_pr__nfet_01v8_lvt = 9.0e-09",
+        "onoise.m.xdut.xftd.x6.msky130_fd_pr__nfet_01v8_lvt.1overf = 3.0e-09",
+        "onoise.m.xdut.xftd.x6.msky130_fd_pr__nfet_01v8_lvt.id = 8.0e-09",
+        "onoise.m.xdut.xg1.x1.msky130_fd_pr__nfet_01v8_lvt.1overf = 4.0e-09",
+        "onoise.m.xdut.xftd.x9.msky130_fd_pr__nfet_01v8.1overf = 7.0e-09",
+        "onoise_spectrum = 1.7e-07",
+        "voc_gain 50",
+    ]
+    (folder / "noise_detail.txt").write_text("\n".join(detail) + "\n")
+    return folder
+
+
+def test_noise_figures_known_answer(tmp_path):
+    vn, flicker, frequency = noise_sensitivity.noise_figures(noise_run(tmp_path / "tt"))
+    assert vn == 3.41
+    assert flicker == pytest.approx(0.1)
+    assert frequency == 1e8
+
+
+@pytest.mark.parametrize("vn, lines", [("", None), ("3.41", ["frequency = 1e8", "voc_gain 50"]),
+                                       ("3.41", ["onoise.m.x.msky130_fd_pr__nfet_01v8_lvt.1overf = 1e-9"])])
+def test_noise_figures_refuse_a_garbled_run(tmp_path, vn, lines):
+    with pytest.raises(waveform.WaveError):
+        noise_sensitivity.noise_figures(noise_run(tmp_path / "tt", vn, lines))
+
+
+def test_noise_figures_of_a_missing_run_fail(tmp_path):
+    with pytest.raises(waveform.WaveError):
+        noise_sensitivity.noise_figures(tmp_path / "none")
+
+
+@pytest.mark.parametrize("deck", ["* no models\n", ".include /kit/models_fet.spice\n.include /kit/models_fet.spice\n"])
+def test_run_deck_needs_one_model_file(deck):
+    with pytest.raises(waveform.WaveError):
+        noise_sensitivity.kit_models(deck)
+
+
+def test_document_takes_the_worst_corner_in_either_order():
+    fits = (noise_sensitivity.flicker_fit(MODEL_FILE, noise_sensitivity.LOW)[0],
+            noise_sensitivity.flicker_fit(MODEL_FILE, noise_sensitivity.REGULAR)[0])
+    results = {("a", "kit"): (3.0, 0.1, 1e8), ("a", "one_over_f"): (3.01, 0.25, 1e8), ("a", "regular"): (3.4, 1.9, 1e8),
+               ("b", "kit"): (3.4, 0.1, 1e8), ("b", "one_over_f"): (3.41, 0.25, 1e8), ("b", "regular"): (3.9, 1.9, 1e8)}
+    runs = [("a", Path("build/signoff/readout.sim.noise/spec/noise/a")),
+            ("b", Path("build/signoff/crossings.sim.noise/spec/noise/b"))]
+    for order in (runs, runs[::-1]):
+        text = noise_sensitivity.document(results, fits, 1e4, order, "abc", "make noise-sensitivity")
+        # 3.5^2 - 3.4^2 = 0.69 nV^2/Hz over 0.01 of flicker power
+        assert "At b the margin to the specification's 3.5 nV/rtHz is 0.69 nV^2/Hz" in text
+        assert "up to 70 times the kit's fit" in text
+        assert "regular-threshold fit gives 3.90 nV/rtHz, over the limit." in text
+        assert "``signoff sim signoff/crossings.toml noise --corner b``" in text
 
 
 # Crossings report
