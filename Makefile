@@ -29,7 +29,7 @@ characterise: rtl gds
 
 # Each block's own bench once at every crossing, outside CI
 CROSSINGS := slow_hot_rlow slow_cold_rlow fast_hot_rlow fast_hot_rhigh
-BLOCK_BENCHES := tb_det_bias tb_ftd_stage tb_gain_stage tb_sf_buffer tb_bias_gen
+BLOCK_BENCHES := tb_det_bias tb_ftd_stage tb_gain_stage tb_sf_buffer tb_bias_gen loop
 
 crossings:
 	@rm -rf build/crossings && mkdir -p build/crossings
@@ -43,6 +43,9 @@ benches/prbs7.spice: scripts/prbs.py
 	$(PYTHON) scripts/prbs.py > $@
 
 # 100 bits of 50 mVpp unipolar burst, then 400 bits of 2 mVpp data, in volts at the detector's open circuit
+benches/hold_pattern.spice: scripts/prbs.py
+	$(PYTHON) scripts/prbs.py --name hold_pattern --shuffled 2000:0.6:-0.025:0.025 --seed 1 > $@
+
 benches/burst_pattern.spice: scripts/prbs.py
 	$(PYTHON) scripts/prbs.py --name burst_pattern --segment 100:0:0.05 --segment 400:-0.001:0.001 > $@
 

@@ -5,6 +5,7 @@
 vdd vdd 0 {vdd}
 ven en_in 0 {vdd}
 videt idet_in 0 {vdd}
+vacq acq_in 0 0
 vstim stim 0 dc 0 ac 1
 
 .control

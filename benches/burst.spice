@@ -6,6 +6,7 @@
 vdd vdd 0 {vdd}
 ven en_in 0 {vdd}
 videt idet_in 0 {vdd}
+vacq acq_in 0 0
 
 * 100 burst bits at 0 and +50 mV, then 400 data bits at -1 and +1 mV
 .param burst=20n

@@ -5,6 +5,7 @@
 vdd vdd 0 {vdd}
 ven en_in 0 {vdd}
 videt idet_in 0 {vdd}
+vacq acq_in 0 0
 
 * Fourteen steps of 30 ns (six cycles each) from 20 ns. The tone's amplitude
 * rises geometrically from 2 mVpp to 80 mVpp at the detector, ramped within each

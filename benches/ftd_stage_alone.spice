@@ -6,7 +6,7 @@ vdet src 0 dc 0 ac 1
 rch src det 300 noisy=0
 
 * bias block, enabled from the supply
-xbias vdd 0 vdd ib_det ib_ftd ib_g1 ib_g2 ib_g3 ib_sf vb vcm bias_gen
+xbias vdd 0 vdd ib_det ib_ftd ib_g1 ib_g2 ib_g3 ib_sf ib_ol vb vcm bias_gen
 
 * later stages' mirror diodes, 50 uA each
 XLG2 ib_g2 ib_g2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -6,6 +6,7 @@
 vdd vdd 0 {vdd}
 ven en_in 0 {vdd}
 videt idet_in 0 {vdd}
+vacq acq_in 0 0
 
 * 254 lead-in bits, then 127 counted bits
 .param burst=20n

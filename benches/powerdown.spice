@@ -10,6 +10,7 @@ vstim stim 0 0
 * en_idet falls one clock before en, as the control logic orders it
 ven en_in 0 pwl(0 {vdd} {tdown} {vdd} {tdown + 100p} 0)
 videt idet_in 0 pwl(0 {vdd} {tdown - 20n} {vdd} {tdown - 20n + 100p} 0)
+vacq acq_in 0 0
 
 .control
 save vdd i(vdd)

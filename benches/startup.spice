@@ -10,6 +10,7 @@ vdd vdd 0 pwl(0 0 {tramp} {vdd})
 ven en_in 0 pwl(0 0 {tramp} {vdd} {toff1} {vdd} {toff1 + 100p} 0 {ton1} 0 {ton1 + 100p} {vdd}
 + {toff2} {vdd} {toff2 + 100p} 0 {ton2} 0 {ton2 + 100p} {vdd})
 videt idet_in 0 pwl(0 0 {tramp} {vdd})
+vacq acq_in 0 0
 vstim stim 0 0
 
 .tran 2n {tend} 0 5n

@@ -10,7 +10,7 @@ vdd vdd 0 dc {vdd} pwl(0 0 {tstart} 0 {tend} {vdd})
 * en is the supply minus this pulse, so en follows the ramp as the kit buffer's output would
 ven vdd en dc 0 pulse(0 {vdd} {ten} 100p 100p 2u 6u)
 
-xdut vdd 0 en ib_det ib_ftd ib_g1 ib_g2 ib_g3 ib_sf vb vcm bias_gen
+xdut vdd 0 en ib_det ib_ftd ib_g1 ib_g2 ib_g3 ib_sf ib_ol vb vcm bias_gen
 
 * block input diodes, 50 uA each
 vmftd ib_ftd lftd 0

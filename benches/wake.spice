@@ -14,27 +14,33 @@
 
 vdd vdd 0 pwl(0 0 0.3u {vdd})
 
-* Logic inputs, with the clock at 50 MHz
-vclk clk 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
+* Logic inputs
 vrst rst_n 0 pwl(0 0 0.4u 0 0.4001u {vdd})
 venable cfg_enable 0 pwl(0 0 0.605u 0 0.6051u {vdd})
 vmode cfg_mode 0 pwl(0 0 {tmode} 0 {tmode + 100p} {vdd})
 
 * Control logic co-simulated in Icarus
+* The 50 MHz clock is an XSPICE oscillator, rising at 10 ns and every 20 ns after. A clock
+* brought in through adc_bridge is seen twice at most edges, because ngspice repeats a rejected
+* time step and Icarus cannot, so the co-simulated counters ran about 1.5 times fast.
+vclock_rate clock_rate 0 1
+.model clock_osc d_osc(cntl_array=[0 2] freq_array=[50e6 50e6] duty_cycle=0.5 init_phase=0 rise_delay=10p fall_delay=10p)
+aclock clock_rate d_clk clock_osc
 .model logic_in adc_bridge(in_low={0.3 * vdd} in_high={0.7 * vdd} rise_delay=10p fall_delay=10p)
 .model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/readout_ctrl.vvp"]
-abridge_in [clk rst_n cfg_enable cfg_mode] [d_clk d_rst_n d_enable d_mode] logic_in
-actrl [d_clk d_rst_n d_enable d_mode] [d_en d_en_idet d_ready] ctrl
-abridge_out [d_en d_en_idet d_ready] [en_logic idet_logic ready] logic_out
+abridge_in [rst_n cfg_enable cfg_mode] [d_rst_n d_enable d_mode] logic_in
+actrl [d_clk d_rst_n d_enable d_mode] [d_en d_en_idet d_ready d_acquire] ctrl
+abridge_out [d_en d_en_idet d_ready d_acquire] [en_logic idet_logic ready acquire_logic] logic_out
 
 * Enables through kit buffers, so no ideal source drives an analog block
 xbuf_en en_logic 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 xbuf_idet idet_logic 0 0 vdd vdd en_idet sky130_fd_sc_hd__buf_2
+xbuf_acq acquire_logic 0 0 vdd vdd acquire sky130_fd_sc_hd__buf_2
 cready ready 0 5f
 
 xdetector det stim voc ratio detector vg={vgdet}
-xdut vdd 0 en en_idet det outp outn readout
+xdut vdd 0 en en_idet acquire det outp outn readout
 cload_p outp 0 200f
 cload_n outn 0 200f
 

@@ -1,5 +1,5 @@
 * Constant-gm bias with a Vgs/R branch for the doubler and the detector, start-up, power-down and the vb and vcm replicas
-.subckt bias_gen vdd vss en ib_det ib_ftd ib_g1 ib_g2 ib_g3 ib_sf vb vcm
+.subckt bias_gen vdd vss en ib_det ib_ftd ib_g1 ib_g2 ib_g3 ib_sf ib_ol vb vcm
 
 * enable inverter
 XMI1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives switch gates only
@@ -54,6 +54,10 @@ XMO4C ib_g3 pcas so4 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5
 XMO5 so5 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 50 uA unit
 XMO5C ib_sf pcas so5 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ cascode unit
 
+* offset loop reference, one unit finger of the constant-gm current
+XMO6 so6 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one finger of XMO2, 6.25 uA
+XMO6C ib_ol pcas so6 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one cascode finger
+
 * detector current, 1/16 of the Vgs/R current
 * The copy is one whole unit finger and the halving is an NMOS finger count, because a
 * half-width PMOS finger carries about 13% more than half a unit.
@@ -103,5 +107,6 @@ XMN10 ib_g1 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XMN11 ib_g2 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 XMN12 ib_g3 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 XMN13 ib_sf enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+XMN14 ib_ol enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 
 .ends bias_gen

@@ -341,3 +341,81 @@ took 73 s. A slow transient ramp over the same span (240 ns) takes 13 s and give
 Without the doubler in that deck the supply current fell to 9.8 mA at slow_hot,
 under the 11 mA guard, so the doubler stays in it with its outputs on their wire
 loads.
+
+Offset loop with a PMOS input pair
+----------------------------------
+
+The first integrator had a pfet_01v8 input pair, for the output level of 0.54 to
+0.91 V. At L 4 um that device's threshold is about 1.1 V, so the pair's common
+source sat at 1.75 V at tt and its tail had no room at all. The low-threshold
+pfet fixed the headroom, but its matching constant is 10.9 mV um against 3.4
+for nfet_01v8, and a trial over 20 mismatch samples (offset bench, schematics)
+left -5.4 mV in one of them. The pair is now nfet_01v8 in weak inversion, 120 um^2
+a side, which still works at the 0.54 V output level of the low-resistor
+crossing. Its residual is 1.1 mV sigma and 2.5 mV at worst over the 20 samples.
+
+Offset loop hold that leaked
+----------------------------
+
+The first hold switched the integrator's tail off. The PMOS mirror's gate then
+decayed only through the diode's own falling current, and its copy kept sourcing
+30 to 170 nA into the 3.5 pF for microseconds, so the state moved 16 mV over the
+2 us burst of the hold bench. Pulling the mirror gate to vdd stopped the leak but
+left it to charge back down through 1 uA after the hold, about a microsecond of
+one-sided current. The OTA now keeps its currents in every mode and only its
+output branches are switched, to x or to a dummy node at x's level. Over the same
+burst the state moves 0.24 mV, 0.6 mV at the output.
+
+Steered branches moving the integrator reference
+------------------------------------------------
+
+The steered branches first went to vr, the integrator's own reference. A fully
+unbalanced OTA then put up to 1.2 uA into vr, which moved it about 20 mV, and x
+follows vr through the 3.5 pF against some 60 fF of its own, so every hold cost
+0.3 mV at x. They now go to a second replica node (vd).
+
+Offset loop leaving its fast mode
+---------------------------------
+
+The first fast mode added tail current to the integrator. When acquire fell, the
+mirror's gate (about 0.45 pF at 0.15 uA a side) followed the new current in about
+0.3 us while the N side followed at once, so about 90 fC went onto the capacitor
+and the output moved to -10 mV in the first microsecond after ready at slow_hot
+(acquisition bench). The tail is now constant, and the N-side device and the
+mirror output are each split a quarter to three quarters. The larger parts reach x
+only while acquiring, so the loop is four times faster then and nothing inside
+the OTA changes when acquire falls. The output now moves under 1 mV at that clock.
+
+Offset loop latched in its hold
+-------------------------------
+
+The first window detector compared both outputs with their common average less
+90 mV, so a static offset beyond the window held the loop. That made a second
+operating point, with the loop held and 120 to 330 mV at the output. The
+operating point landed there at slow_hot and slow_cold with the nominal circuit
+and in 3 of 20 mismatch samples at tt. Each output is now compared with its own
+200 kohm average, so a static offset never holds the loop, and every operating
+point that was run lands on the settled loop.
+
+Correction transconductor out of headroom
+-----------------------------------------
+
+The transconductor was first an nfet pair with its gates on x and vr. With the
+five-transistor integrator those sit at vdd less a PMOS Vgs, 0.55 to 0.71 V, and
+the tail sinks were left at 0.02 to 0.12 V, in triode. It is now a
+low-threshold PMOS pair whose drain currents reach the far ends through NMOS
+mirrors, and its tails keep 0.32 V at slow_hot.
+
+Co-simulated controller running fast
+------------------------------------
+
+The wake bench brought the 50 MHz clock into Icarus through an adc_bridge. When
+ngspice rejects a time step it repeats it, and d_cosim hands the clock edge to
+Icarus again, which cannot go back, so most edges were counted twice. A counter
+in a small test deck saw most edges twice, a few tens of ps apart, and the count
+changed with the time step. A deck with the wake bench's logic sources and the
+landed control logic, at its 500 ps step limit, raised ready at 3.71 us instead
+of 5.73 us, so the landed wake run gave the circuit about 3.1 us instead of
+5.1 us to start. The acquisition bench found it, because it checks that ready
+comes exactly 256 clocks after en. Both benches now take the clock from an XSPICE
+oscillator (d_osc), whose edges are digital events and reach Icarus once each.

@@ -383,20 +383,29 @@ SUPPLY_AND_ENABLES = """
 vdd vdd 0 {vdd}
 ven en_in 0 {vdd}
 videt idet_in 0 {vdd}
+vacq acq_in 0 0
 xbuf_en en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 xbuf_idet idet_in 0 0 vdd vdd en_idet sky130_fd_sc_hd__buf_2
+xbuf_acq acq_in 0 0 vdd vdd acquire sky130_fd_sc_hd__buf_2
 """
 
 # The leaf blocks wired as cells/readout.spice wires them, with its estimated wire loads
 BLOCK_CHAIN = """
 xdetector det stim voc ratio detector vg={vgdet}
-xbias vdd 0 en ib_det ib_ftd ib_g1 ib_g2 ib_g3 ib_sf vb vcm bias_gen
+xbias vdd 0 en ib_det ib_ftd ib_g1 ib_g2 ib_g3 ib_sf ib_ol vb vcm bias_gen
 xdet vdd 0 en_idet ib_det det gate vbq det_bias
-xftd vdd 0 ib_ftd gate vb vbq vcm vcm a1p a1n ftd_stage
+xftd vdd 0 ib_ftd gate vb vbq retp retn a1p a1n ftd_stage
 xg1 vdd 0 ib_g1 a1p a1n a2p a2n gain_stage
 xg2 vdd 0 ib_g2 a2p a2n a3p a3n gain_stage
 xg3 vdd 0 ib_g3 a3p a3n a4p a4n gain_stage
 xsf vdd 0 ib_sf a4p a4n outp outn sf_buffer
+xol vdd 0 en acquire ib_ol outp outn vcm retp retn offset_loop
+cw_outp_loop outp 0 4f
+cw_outn_loop outn 0 4f
+cw_retp retp 0 16f
+cw_retn retn 0 16f
+cp_outp_loop outp 0 5f
+cp_outn_loop outn 0 5f
 cw_det det 0 8f
 cw_gate gate 0 6f
 cw_a1p a1p 0 8f
@@ -482,7 +491,7 @@ def limit_deck(setting):
 {SUPPLY_AND_ENABLES}
 vstim stim 0 0
 xdetector det stim voc ratio detector vg={{vgdet}}
-xbias vdd 0 en ib_det ib_ftd ib_g1 ib_g2 ib_g3 ib_sf vb vcm bias_gen
+xbias vdd 0 en ib_det ib_ftd ib_g1 ib_g2 ib_g3 ib_sf ib_ol vb vcm bias_gen
 xdet vdd 0 en_idet ib_det det gate vbq det_bias
 
 xftd vdd 0 ib_ftd gate vb vbq vcm vcm f1p f1n ftd_stage
@@ -569,7 +578,7 @@ def circuit_deck(setting):
 .param vgdet={GATE_BIAS}
 {SUPPLY_AND_ENABLES}
 xdetector det stim voc ratio detector vg={{vgdet}}
-xdut vdd 0 en en_idet det outp outn readout
+xdut vdd 0 en en_idet acquire det outp outn readout
 cload_p outp 0 200f
 cload_n outn 0 200f
 

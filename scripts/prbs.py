@@ -1,6 +1,7 @@
 """PRBS bit patterns and the burst subcircuit that the bit-stream benches include."""
 
 import argparse
+import random
 import sys
 
 
@@ -61,6 +62,26 @@ def segment_levels(segments, seed=0x7F):
     return levels
 
 
+def shuffled_levels(count, ones, low, high, seed):
+    """count levels with round(count * ones) of them high, in an order fixed by seed."""
+    if count <= 0 or not 0 <= ones <= 1:
+        raise ValueError(f"{count} bits with a ones fraction of {ones} is not a pattern")
+    bits = [1] * round(count * ones) + [0] * (count - round(count * ones))
+    random.Random(seed).shuffle(bits)
+    return [high if bit else low for bit in bits]
+
+
+def parse_shuffled(text):
+    try:
+        count, ones, low, high = text.split(":")
+        shuffled = int(count), float(ones), float(low), float(high)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"pattern '{text}' is not COUNT:ONES:LOW:HIGH") from None
+    if shuffled[0] <= 0 or not 0 <= shuffled[1] <= 1:
+        raise argparse.ArgumentTypeError(f"pattern '{text}' needs COUNT > 0 and 0 <= ONES <= 1")
+    return shuffled
+
+
 def parse_segment(text):
     try:
         count, low, high = text.split(":")
@@ -87,11 +108,16 @@ def main(argv=None):
     parser.add_argument("--bits", type=int, default=381)
     parser.add_argument("--segment", type=parse_segment, action="append", metavar="COUNT:LOW:HIGH",
                         help="instead of --bits, one PRBS-7 stream cut into segments with their own levels, resting at 0")
+    parser.add_argument("--shuffled", type=parse_shuffled, metavar="COUNT:ONES:LOW:HIGH",
+                        help="instead of PRBS-7, COUNT bits with a fraction ONES of them high in a seeded order, resting at 0")
+    parser.add_argument("--seed", type=int, default=1, help="order of the --shuffled bits")
     parser.add_argument("--bit-ns", type=float, default=1.0)
     parser.add_argument("--edge-ns", type=float, default=0.1)
     args = parser.parse_args(argv)
 
-    if args.segment:
+    if args.shuffled:
+        points = nrz_points(shuffled_levels(*args.shuffled, args.seed), 0.0, args.bit_ns, args.edge_ns, 0.0)
+    elif args.segment:
         points = nrz_points(segment_levels(args.segment), 0.0, args.bit_ns, args.edge_ns, 0.0)
     else:
         points = pwl_points(prbs7(args.bits), [0.0], args.bit_ns, args.edge_ns)

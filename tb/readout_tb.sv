@@ -152,9 +152,10 @@ module readout_tb;
         end
     end
 
-    // Receiver: each bit sliced at its centre plus the chain's latency. A window
-    // is a stretch of bits sent and sampled while ready is high, judged against
-    // its own mean as the transistor benches' bit checker does.
+    // Receiver: each bit sliced at its centre plus the chain's latency, and
+    // decided at zero as a slicer and the transistor benches' bit checker do. A
+    // window is a stretch of bits sent and sampled while ready is high; its mean
+    // is printed only.
     real window [$];
     bit expected [$];
     int windows = 0;
@@ -167,7 +168,7 @@ module readout_tb;
         foreach (window[index]) mean += window[index];
         mean /= window.size();
         foreach (window[index]) begin
-            margin = expected[index] ? window[index] - mean : mean - window[index];
+            margin = expected[index] ? window[index] : -window[index];
             if (margin <= threshold) wrong++;
             if (margin < worst) worst = margin;
         end

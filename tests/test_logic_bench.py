@@ -24,7 +24,7 @@ RESPONSIVITY = 1 / (1 + math.exp((VTH - VG) / NVT)) / VOV
 RATIO = IDET / ISAT0
 
 # A quarter of the 26 dB swing of 2 mVpp is 9.98 mV, and a flat gain G gives bits
-# about G mV either side of the mean
+# about G mV either side of zero, once the stand-in has taken off the mean
 PASSING_GAIN = 12.0
 FAILING_GAIN = 8.0
 

@@ -80,6 +80,36 @@ def test_burst_at_zero_and_its_subckt():
     assert "+ ) td={start}\n.ends burst\n" in text
 
 
+def test_shuffled_levels_hold_their_ones_fraction():
+    levels = prbs.shuffled_levels(2000, 0.6, -0.025, 0.025, 1)
+    assert len(levels) == 2000
+    assert levels.count(0.025) == 1200
+    assert levels.count(-0.025) == 800
+    assert levels == prbs.shuffled_levels(2000, 0.6, -0.025, 0.025, 1)
+    assert levels != prbs.shuffled_levels(2000, 0.6, -0.025, 0.025, 2)
+    assert prbs.shuffled_levels(10, 0.3, 0.0, 1.0, 5).count(1.0) == 3
+
+
+def test_shuffled_levels_refuse_a_bad_fraction():
+    with pytest.raises(ValueError):
+        prbs.shuffled_levels(100, 1.5, 0.0, 1.0, 1)
+    with pytest.raises(ValueError):
+        prbs.shuffled_levels(0, 0.5, 0.0, 1.0, 1)
+
+
+def test_shuffled_pattern_option_refuses_garbled_text(capsys):
+    with pytest.raises(SystemExit):
+        prbs.main(["--shuffled", "2000:0.6:-0.025"])
+    with pytest.raises(SystemExit):
+        prbs.main(["--shuffled", "2000:1.6:-0.025:0.025"])
+
+
+def test_hold_pattern_is_the_generated_one(capsys):
+    prbs.main(["--name", "hold_pattern", "--shuffled", "2000:0.6:-0.025:0.025", "--seed", "1"])
+    written = capsys.readouterr().out
+    assert written == (ROOT / "benches/hold_pattern.spice").read_text()
+
+
 def test_pwl_bursts_must_not_overlap():
     with pytest.raises(ValueError, match="overlaps"):
         prbs.pwl_points(prbs.prbs7(10), [10.0, 15.0], 1.0, 0.1)
