@@ -14,11 +14,13 @@ op
 let idet_ua = i(v.xdetector.vsense) * 1e6
 let idet_ratio = v(ratio)
 let isupply_ma = -i(vdd) * 1e3
+let output_level = (v(outp) + v(outn)) / 2
 echo "detector current $&idet_ua uA, supply current $&isupply_ma mA"
 
 let biased = isupply_ma gt isupply_min * 1e3
 set biased = "$&biased"
 set ratio = "$&idet_ratio"
+set level = "$&output_level"
 
 ac dec 40 1meg 20g
 let response = db((v(outp) - v(outn)) / v(voc))
@@ -44,6 +46,7 @@ if $biased
   echo "bw_ghz = $&bw_ghz"
   echo "peaking_db = $&peaking"
   echo "idet_ratio = $ratio"
+  echo "output_level_v = $level"
 else
   echo "no figures: the supply current is below half its design value"
 end

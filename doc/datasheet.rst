@@ -11,9 +11,11 @@ drawn blocks extracted, for 40.0 mW at 1.8 V and 27 C.
 The detector drain is biased by an enable-able cascoded PMOS current source
 and coupled through a 1.5 pF MIM capacitor into an ft-doubler first stage, whose
 gate is biased through 10 kohm. Three resistively loaded differential stages
-and a source-follower buffer follow. A constant-gm beta multiplier and a Vgs/R
-loop bias every block, and a small control block (readout_ctrl) sequences
-power-up and the detector mode.
+and a source-follower buffer follow. An offset loop senses the output and
+cancels the chain's untrimmed offset, so that the output can be sliced at zero.
+A constant-gm beta multiplier and a Vgs/R loop bias every block, and a small
+control block (readout_ctrl) sequences power-up, the offset loop's acquisition
+and the detector mode.
 
 ::
 
@@ -22,8 +24,8 @@ power-up and the detector mode.
    [det_bias: cascoded PMOS, 3.1 uA]--en_idet
           |                                  ft doubler   1 pF    gain      gain      gain      source
    Vs--Rch--det--||1.5 pF--gate--[ftd_stage]==||==[gain_stage]==[gain_stage]==[gain_stage]==[sf_buffer]==outp/outn
-   (detector)            |                     50k                                               200 fF each
-                        10k--vbq               to vcm
+   (detector)            |                     50k                                          |    200 fF each
+                        10k--vbq         retp/retn <---[offset_loop: sense, integrate, hold]<--+
             bias_gen (beta multiplier, Vgs/R loop, start-up, en) --> every block
             readout_ctrl --> en, en_idet, ready, acquire
 
@@ -45,13 +47,18 @@ Ports
      - Detector drain. The 1.5 pF coupling capacitor's bottom plate sits on it.
    * - outp, outn
      - output
-     - Differential output for 200 fF per pin, common mode about 0.77 V
+     - Differential output for 200 fF per pin. Common mode 0.77 V at tt,
+       0.54 to 0.91 V over the corners and crossings.
    * - en
      - input
      - 1.8 V CMOS. Powers the bias and every stage.
    * - en_idet
      - input
      - 1.8 V CMOS. Turns on the detector current (current-driven mode).
+   * - acquire
+     - input
+     - 1.8 V CMOS. Puts the offset loop in its fast bandwidth and overrides
+       its hold. readout_ctrl drives it.
    * - clk
      - input (logic)
      - 50 MHz clock of readout_ctrl
@@ -67,8 +74,7 @@ Ports
      - High while the output carries valid data
    * - acquire
      - output (logic)
-     - High from en until ready first rises, for the offset-cancellation
-       loop's fast acquisition. No block of the front end takes it yet.
+     - High from en until ready first rises, to the front end's acquire
 
 Modes and control sequence
 --------------------------

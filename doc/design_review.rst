@@ -452,3 +452,142 @@ and the lowest gate bias for the current-driven mode (0.385 to 0.389 V at the
 highest current). The reviewer also read the doubler's load drop as 0.30 V,
 taking one device's current per load. Each load carries two devices, one whole
 tail, so 0.61 V across about 120 ohm stands.
+
+Review of the whole specification built
+---------------------------------------
+
+With every row of the specification met, three further reviews looked for what
+the rows do not show: one read the netlists and operating points, one the
+honesty of the sign-off, and one ran decks of its own. DR27 and DR33 to DR36
+are worked off by the offset loop and the changes that came with it. DR28 to
+DR32 belong to the next change (the doubler's saving and a model that
+predicts), and stay open until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - DR27
+     - The untrimmed output offset (50 to 71 mV rms) is as large as the
+       output that 2 mVpp gives, and the bit checker decided at the mean of
+       the counted samples, so no row saw it.
+     - high
+     - A continuous-time offset loop (cells/offset_loop.spice) on the far
+       ends of the doubler's coupling returns, and every bit decided at
+       zero with the former margin.
+     - offset_residual, ready_offset, link_mismatch and the loop's step
+       rows in signoff/loop.toml. Done.
+   * - DR28
+     - The ft doubler saves 5% of the input capacitance, not half.
+     - high
+     - A ratio row against the plain pair and a capacitor from g23 to the
+       first pair's source.
+     - Open, next change.
+   * - DR29
+     - The model's gain row is a product of node ratios of the same AC
+       point, so it cannot fail for a wrong model.
+     - high
+     - Blocks from runs of their own, agreement judged beyond the locked
+       row.
+     - Open, next change.
+   * - DR30
+     - The model leaves out the input pole (2.4 GHz against 1.675).
+     - high
+     - Rch against the readout's input impedance in the model.
+     - Open, next change.
+   * - DR31
+     - The model-figure fault is caught through a copy of the top level's
+       wiring.
+     - medium
+     - Block runs from the product's own netlists.
+     - Open, next change. The copy now carries the offset loop too.
+   * - DR32
+     - The logic bench runs on a committed parameter file that nothing
+       refreshes.
+     - medium
+     - Parameters from a fresh run, or a drift row.
+     - Open, next change.
+   * - DR33
+     - A strong unipolar burst leaves 2 mVpp data wrong for about 130 ns.
+     - medium
+     - The coupling stays (DR37), and the recovery is a bench and a row.
+     - burst_recovery row at every corner (250 ns max). Met.
+   * - DR34
+     - The output level was stated as 0.77 V but spans 0.54 to 0.91 V.
+     - medium
+     - The datasheet gives the level and the power at every corner and
+       crossing, and the input range a limiting amplifier must take.
+     - ac bench prints output_level_v. Done.
+   * - DR35
+     - The noise margin rests on the low-threshold flicker fit.
+     - medium
+     - A sensitivity run outside CI.
+     - make noise-sensitivity, doc/noise_sensitivity.rst. With the fit
+       extrapolated as 1/f from 10 kHz the row holds. With nfet_01v8's fit
+       it is missed at the worst crossing, which the datasheet says.
+   * - DR36
+     - About 13 ohm of contact resistance in each doubler load is in no
+       simulation.
+     - medium
+     - Six contact rows a head instead of two. From the kit's sheet and
+       contact figures about 16 ohm a load remains at typical.
+     - Op bench at the low-resistor crossings with that resistance added
+       to a scratch copy of the schematic: the cascodes keep 120 mV above
+       Vdsat at the worst one. Done, the remainder stated.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+One reviewer broke the plan for the offset loop, the limiting amplifier and the
+gate-bias DAC before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - DR37
+     - Moving the doubler's output coupling to a tenth of the input corner
+       lengthens the recovery from a strong burst.
+     - high
+     - The coupling stays where it is.
+     - burst_recovery row. Met.
+   * - DR38
+     - A loop at a tenth of the coupling corner cannot settle in the wait
+       before ready, and no planned run would see a slow or dead loop.
+     - high
+     - readout_ctrl drives acquire from en to the first ready, which makes
+       the loop four times faster. The acquisition bench times the
+       settling from power-up under the co-simulated logic.
+     - acquisition_settling (about 300 mV of test offset in either sign,
+       every corner, 3.5 us max) and ready_offset rows. Met. The model's
+       low-frequency rows belong to the next change.
+   * - DR39
+     - A loop that integrates a clipped output drifts with the pattern's
+       imbalance.
+     - high
+     - A window detector holds the loop while either output is more than
+       about 100 mV from its own average, with about 150 ns of hangover.
+     - strong_signal_hold row (2 mV max) at every corner. Met.
+   * - DR40
+     - Deciding at zero leaves about 15 mV for every offset at fast_cold.
+     - high
+     - A residual of 5 mV or less, and the link judged in mismatch samples
+       at fast_cold. The limiting amplifier's own loop comes with it.
+     - offset_residual and link_mismatch rows. Met. The limiting amplifier
+       is not built yet.
+   * - DR41
+     - The DAC's full range takes the bench detector out of the readout's
+       rows.
+     - medium
+     - A range bounded by the rows, and a replica path.
+     - Open, with the DAC.

@@ -3,9 +3,10 @@
 This IP amplifies the baseband output of a MOS plasma-wave sub-THz power detector for the receiver of a
 short-range link chip. The detector drain is biased by an enable-able cascoded PMOS current source, AC coupled
 through a 1.5 pF MIM capacitor into an ft-doubler first stage, and amplified by three resistively loaded
-differential stages and a source-follower buffer that drives 200 fF on each output. A constant-gm beta
-multiplier and a Vgs/R loop bias every block, and a small SystemVerilog block sequences power-up and the
-detector mode.
+differential stages and a source-follower buffer that drives 200 fF on each output. A continuous-time offset
+loop senses the output and cancels the chain's untrimmed offset at the far ends of the doubler's coupling
+returns, so that the output can be sliced at zero. A constant-gm beta multiplier and a Vgs/R loop bias every
+block, and a small SystemVerilog block sequences power-up, the offset loop's acquisition and the detector mode.
 
 ```
          vdd
@@ -13,10 +14,10 @@ detector mode.
    [det_bias: cascoded PMOS, 3.1 uA]--en_idet
           |                                  ft doubler   1 pF    gain      gain      gain      source
  Vdet--Rch--det--||1.5 pF--gate--[ftd_stage]==||==[gain_stage]==[gain_stage]==[gain_stage]==[sf_buffer]==outp/outn
- (bench model)           |         (Battjes,   50k                                               200 fF each
-                        10k--vbq    one side)  to vcm
+ (bench model)           |         (Battjes,   50k                                          |    200 fF each
+                        10k--vbq    one side)  retp/retn <---[offset_loop: sense, integrate, hold]<--+
                                      ^
-            bias_gen (beta multiplier, Vgs/R loop, start-up, en) --> ib_det ib_ftd ib_g1..3 ib_sf, vb, vcm
+            bias_gen (beta multiplier, Vgs/R loop, start-up, en) --> ib_det ib_ftd ib_g1..3 ib_sf ib_ol, vb, vcm
             readout_ctrl (rtl/) --> en, en_idet, ready, acquire
 ```
 
@@ -33,15 +34,39 @@ The ft doubler's four devices are nfet_01v8_lvt, 216 um each in 4 um fingers at 
 flicker fit for the low-threshold flavour is some 2000 times lower than nfet_01v8's at 100 MHz, so their noise
 is thermal. Regular-threshold cascodes at L 0.2 um sit above them, with their gates on vcas, a node fed from vdd
 through 46 kohm and held by 11.4 pF, so it sits at vdd for headroom but does not carry supply ripple. The loads
-are 102 ohm, and the outputs are AC coupled (1 pF, 50 kohm to vcm). The far ends of the two 50 kohm returns are
-ports of their own (retp from outp, retn from outn), so that an offset correction can drive them, and the top
-level ties both to vcm. The quiet bias node vbq, which feeds M4, the g23 resistor and the 10 kohm gate resistor,
-is 33 pF behind 7.4 kohm.
+are 102 ohm, and the outputs are AC coupled (1 pF, 50 kohm). The far ends of the two 50 kohm returns are ports
+of their own (retp from outp, retn from outn), which the offset loop drives about vcm. The quiet bias node vbq,
+which feeds M4, the g23 resistor and the 10 kohm gate resistor, is 33 pF behind 7.4 kohm.
 
 The gain stages are nfet_01v8_lvt pairs (48 um, L 0.16 um) with 240 ohm loads at 2.5 mA, and the buffer has
 low-threshold followers at 1.5 mA each, with its output at about 0.77 V. bias_gen gives the gain stages and the
 buffer a constant-gm current, so their gains hold over the corners, and gives the doubler, its gate replica and
 the detector a Vgs/R current, which moves less with the resistors.
+
+### Offset loop
+
+The gain stages and the buffer have an untrimmed output offset of about 70 mV rms over mismatch samples, as large
+as the 45 to 54 mV peak that 2 mVpp at the detector gives, so a slicer at zero would get many samples wrong.
+cells/offset_loop.spice cancels it with a continuous-time loop. The buffer outputs reach an integrator through
+40 kohm low-passes (about 6 MHz). The integrator is a five-transistor OTA with a regular-threshold NMOS pair in weak
+inversion (120 um^2 a side, 1.2 uA of tail), whose offset is the loop's residual, and a 3.5 pF MIM capacitor. A
+PMOS transconductor turns the integrator's state into a differential current through 1 kohm at each far end of the
+doubler's 50 kohm returns, which the first gain stage sees below the coupling corner. The correction goes in after
+the coupling capacitors, so it puts no capacitance on the first gain stage's inputs, and its noise reaches them
+only through the 50 kohm against 1 pF. The range is about +-30 mV at the far ends, some +-500 mV at the output.
+
+In its normal bandwidth the loop's closed-loop corner is 6 to 7% of the doubler's output coupling corner, and while
+readout_ctrl asserts acquire, from en to the first ready, it is four times faster. The OTA's N-side device and its
+mirror output are each split a quarter to three quarters, and acquire only steers the larger parts onto the
+integrator. Nothing inside the OTA changes between the two bandwidths, so leaving the fast one moves nothing.
+
+A strong burst clips the output, and the average of a clipped, unbalanced pattern is not its offset. A window
+detector compares each output with its own 200 kohm average less about 90 mV and holds the loop while either
+output dips about 100 mV below it, which 2 mVpp data never does. The hold steers the OTA's output branches to a
+dummy node at the integrator's level, so the capacitor keeps its charge, and a stretcher keeps it for about 150 ns
+after the last dip, over the coupling's recovery. A static offset never holds the loop, because each output is
+compared with its own average, and acquire overrides the hold. The loop draws about 80 uA (0.14 mW with its
+reference in bias_gen).
 
 The detector current is a sixteenth of that Vgs/R current, 3.07 uA at tt. The current-driven responsivity goes
 as 1/(1 - Id/Isat), and the bench detector's isat is 6.25 uA at its gate bias of 0.4 V, so the design holds
@@ -219,12 +244,13 @@ tb_bias_gen.
 | vdd, vss | supply | 1.71 to 1.89 V |
 | en | input | 1.8 V CMOS, powers the bias and every stage |
 | en_idet | input | 1.8 V CMOS, about 3.1 uA into the detector drain (current-driven mode) when high |
+| acquire | input | 1.8 V CMOS, the offset loop's fast bandwidth, with its hold overridden, when high |
 | det | analog | detector drain |
-| outp, outn | output | differential output, 200 fF load each, common mode about 0.77 V |
+| outp, outn | output | differential output, 200 fF load each, common mode 0.54 to 0.91 V over the corners and crossings |
 
-readout_ctrl (rtl/readout_ctrl.sv) drives en and en_idet from clk (50 MHz), rst_n, cfg_enable and cfg_mode,
-and raises ready 256 clocks (5.12 us) after en, or 16 clocks after any change of en_idet. Its acquire output,
-high from en until the first ready, is meant for the offset-cancellation loop, which no block takes yet.
+readout_ctrl (rtl/readout_ctrl.sv) drives en, en_idet and acquire from clk (50 MHz), rst_n, cfg_enable and
+cfg_mode, and raises ready 256 clocks (5.12 us) after en, or 16 clocks after any change of en_idet. acquire is
+high from en until the first ready.
 
 ## Control logic
 
@@ -233,9 +259,9 @@ en is asserted on the next clock and a start wait of 240 clocks (4.8 us) lets th
 settle. At the end of that wait en_idet takes cfg_mode, and ready rises 16 clocks (320 ns) later, 256 clocks
 after en, once the input coupling has settled.
 
-acquire is asserted on the same clock as en and cleared on the clock on which ready first rises. It is meant
-for the offset-cancellation loop, where it raises the loop's bandwidth and overrides its strong-signal hold
-until the first ready, so that the loop can settle from power-up inside the start wait.
+acquire is asserted on the same clock as en and cleared on the clock on which ready first rises. It drives the
+offset loop's acquire input, which raises the loop's bandwidth and overrides its strong-signal hold until the
+first ready, so that the loop settles from power-up inside the start wait.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -275,8 +301,9 @@ whenever en is low or ready is high, so it cannot rise again until en has fallen
 The bench around the model slices every bit that is sent and sampled while ready is high, at the middle of the
 bit plus the chain's delay (the sum of the model's five pole time constants and half an edge, 0.17 ns with
 the typical parameters). A bit is wrong when it is not beyond a quarter of the swing that 26 dB would give, on the
-correct side of the mean of its window, and each wrong bit counts as a failed check. Note that this differs from the
-transistor benches' checker, scripts/bits.py, which decides at zero. The incident amplitude is computed from the
+correct side of zero as in scripts/bits.py, and each wrong bit counts as a failed check. The window's mean is
+printed only. The tests' stand-in for the model (tests/cases/logic_model_stub.sv) takes its 200 ns running average
+off the open-circuit voltage, as the chain's couplings do, because the incident signal is unipolar. The incident amplitude is computed from the
 parameter file the way benches/detector.spice and the model compute the responsivity, and is scaled by
 (1 - Id/Isat) while en_idet is high to cancel the higher responsivity of the current-driven mode.
 
