@@ -114,6 +114,93 @@ next clock, en_idet and acquire with it, and en one clock later.
      - low on the next clock
      - en falls one clock after en_idet
 
+Offset cancellation
+-------------------
+
+The gain stages and the buffer leave an untrimmed output offset of about
+70 mV rms over mismatch samples, as large as the 45 to 54 mV peak that 2 mVpp at
+the detector gives. The offset loop (offset_loop) integrates the output, through
+a 6 MHz low-pass, onto a 3.5 pF capacitor, and a transconductor turns the
+integrator's state into a differential current through 1 kohm at each far end
+of the doubler's 50 kohm coupling returns. Below the coupling corner the first
+gain stage sees that voltage, so the correction puts no capacitance on the
+signal path and its noise is filtered by the 50 kohm against 1 pF. The range is
+about +-30 mV at the far ends, some +-500 mV at the output.
+
+In its normal bandwidth the loop is a first-order high-pass at 6 to 7% of the
+doubler's output coupling corner, 125 to 255 kHz over the corners. While acquire
+is high it is four times faster, which readout_ctrl uses from en to the first
+ready. The loop holds while either output dips more than about 100 mV below its
+own average, for example under a strong burst whose clipped average is not the
+offset, and for about 150 ns after it. With PRBS-7 data ramped in amplitude
+(window bench, ``signoff sim signoff/loop.toml window`` at each corner,
+schematics) the hold engages at 10.4, 9.7, 6.3 and 13.7 mVpp at the detector at
+tt, slow_hot, slow_cold and fast_cold, where the output's peaks span 490 to
+700 mVppd, below the 1 dB compression point but not far below it. It never
+engages for 2 mVpp. A static offset never holds the loop, and acquire overrides
+the hold.
+
+The rows below come from ``signoff run signoff/loop.toml`` in the CI run named
+in the next section. That configuration simulates every block from its
+schematic with estimated wire loads, because a transient of the whole circuit
+with the two drawn blocks extracted takes about 16 times as long.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 10 10 10 10
+
+   * - Row
+     - Limit
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - Loop corner over the coupling corner, normal bandwidth
+     - 0.1 max
+     - 0.068
+     - 0.056
+     - 0.067
+     - 0.070
+   * - Overshoot of the step response, normal / acquiring (%)
+     - 20 max
+     - 0 / 11.1
+     - 0 / 5.4
+     - 0 / 9.4
+     - 0 / 13.3
+   * - Settling from en to 5 mV with about 300 mV of offset (us)
+     - 3.5 max
+     - 2.24
+     - 3.04
+     - 3.08
+     - 1.67
+   * - Change of the correction over 2 us of a 50 mVpp burst with 60% ones,
+       at the output (mV)
+     - 2 max
+     - 0.60
+     - 0.61
+     - 0.53
+     - 0.51
+   * - Recovery after a 50 mVpp unipolar burst (ns)
+     - 250 max
+     - 135
+     - @BURST_SH@
+     - @BURST_SC@
+     - @BURST_FC@
+
+Over 20 mismatch samples at tt the residual output offset is 0.04 to 2.46 mV
+(5 mV max), where the untrimmed offset that the loop cancels spans -140.8 to
++104.4 mV. Sample 1 has the largest untrimmed offset, and on the clock when
+ready rises after a power-up under the co-simulated logic its output offset is
+1.06 mV (10 mV max), 0.38 mV in sample 2. The link at fast_cold, where the eye
+is smallest, gets every bit right in all 20 samples, decided at zero. The loop's
+phase margin, from its loop gain round the far ends, is 79 to 81 degrees in the
+normal bandwidth and 54 to 60 degrees while acquiring. At the four crossings its
+corner is 3.9 to 5.2% of the coupling corner with 81 to 83 degrees
+(doc/crossings.rst, schematics). It draws about 78 uA with its reference,
+0.14 mW at tt, counted in the power row. Against the landing before it, the loop
+and the doubler's wider load contacts together moved the gain at 100 MHz by
+-0.01 dB, the bandwidth by 0.2% at most and the noise by under 0.01 nV/rtHz.
+
 Performance
 -----------
 
