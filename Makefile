@@ -66,7 +66,7 @@ doc/%_layout.png: build/gds/%.gds scripts/plot_layout.py
 
 # Datasheet plots from signoff sim runs, outside CI. Each run folder is copied to
 # build/datasheet before the next run of its bench empties it.
-DATASHEET_RUNS := ac:tt ac:slow_hot ac:slow_cold ac:fast_cold noise:tt noise:slow_hot compression:tt startup:tt link:tt
+DATASHEET_RUNS := ac:tt ac:slow_hot ac:slow_cold ac:fast_cold noise_density:tt noise_density:slow_hot compression:tt startup:tt link:tt
 SIM_CORES ?= 2
 
 datasheet-plots:
@@ -142,10 +142,18 @@ flow:
 unit-test:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, because each one's longest runs (the wake, the
+# model's block runs) leave cores idle at its end. Their reports follow in order.
 signoff: rtl gds
+	@rm -rf build/signoff-logs && mkdir -p build/signoff-logs
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/signoff-logs/$$name.log 2>&1; echo $$? > build/signoff-logs/$$name.status ) & \
+	done; wait
 	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/signoff-logs/$$name.log; \
+	  [ "$$(cat build/signoff-logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; exit $$status
 
 test: rtl gds logic-test unit-test pending signoff

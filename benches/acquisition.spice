@@ -37,26 +37,31 @@ cload_p outp 0 200f
 cload_n outn 0 200f
 vstim stim 0 0
 
-* A test offset in nA, a differential current into the first gain stage's inputs. 170 nA
-* gives 290 to 360 mV at the output over the corners.
+* A test offset in nA, a differential current into the first gain stage's inputs. Each nA
+* gives about 1.95 mV at the output at tt, 2.35 at slow_hot and slow_cold and 1.48 at
+* fast_cold, so 150 nA and, at fast_cold, 190 nA give 280 to 350 mV.
 iinject_p 0 xdut.a1p {inject * 1n}
 iinject_n xdut.a1n 0 {inject * 1n}
 
 .control
 save outp outn ready en acquire vdd i(vdd) xdut.retp xdut.retn
-tran 1n 6.5u 0 1n
+tran 1n 7.8u 0 1n
 let vout = v(outp) - v(outn)
 let vready = v(ready)
 meas tran ten when v(en)=0.9 rise=1
 meas tran tready when vready=0.9 rise=1
 meas tran tacquired when v(acquire)=0.9 fall=1
 meas tran vout_ready find vout at=tready
+let vout_size = abs(vout)
+let after_ready = tready + 2u
+meas tran vout_after max vout_size from=$&tready to=$&after_ready
 meas tran isupply avg i(vdd) from=5u to=5.5u
 let correction = v(xdut.retp) - v(xdut.retn)
-meas tran held avg correction from=6u to=6.5u
+meas tran held avg correction from=7.3u to=7.8u
 let isupply_ma = -isupply * 1e3
 let correction_mv = held * 1e3
 let ready_offset_mv = abs(vout_ready) * 1e3
+let settled_offset_mv = vout_after * 1e3
 
 * Settled means within 5 mV from then until ready
 let late = (time gt ten) and (time lt tready) and (abs(vout) gt 5m)
@@ -64,10 +69,11 @@ let last_late = vecmax(late * time)
 let settle_us = abs((last_late - ten) * (last_late gt ten)) * 1e6
 let wait_us = (tready - ten) * 1e6
 echo "en at $&ten s, ready $&wait_us us later, acquire fell at $&tacquired s; correction $&correction_mv mV at the far ends"
+echo "output offset $&ready_offset_mv mV when ready rises"
 let guards = (isupply_ma gt isupply_min * 1e3) and (wait_us gt 5.1) and (wait_us lt 5.14) and (abs(tacquired - tready) lt 1n)
 if guards
   echo "settle_us = $&settle_us"
-  echo "ready_offset_mv = $&ready_offset_mv"
+  echo "ready_offset_mv = $&settled_offset_mv"
 else
   echo "no figures: the circuit is not biased, or ready or acquire did not follow the 256-clock sequence"
 end

@@ -9,18 +9,18 @@ vacq acq_in 0 0
 vstim stim 0 0
 
 * A small current step into the loop's sense node once everything has settled
-istep 0 xdut.xbias.sense pulse(0 100n 3u 1n 1n 2u 10u)
+istep 0 xdut.xbias.sense pulse(0 100n 0.5u 1n 1n 2u 10u)
 
-.tran 1n 5u 0 1n
+.tran 1n 2.5u 0 1n
 
 .control
 save xdut.xbias.p2 i(vdd)
 run
-meas tran before avg v(xdut.xbias.p2) from=2.8u to=3u
-meas tran after avg v(xdut.xbias.p2) from=4.5u to=5u
-meas tran low min v(xdut.xbias.p2) from=3u to=5u
-meas tran high max v(xdut.xbias.p2) from=3u to=5u
-meas tran isupply avg i(vdd) from=2.8u to=3u
+meas tran before avg v(xdut.xbias.p2) from=0.3u to=0.5u
+meas tran after avg v(xdut.xbias.p2) from=2u to=2.5u
+meas tran low min v(xdut.xbias.p2) from=0.5u to=2.5u
+meas tran high max v(xdut.xbias.p2) from=0.5u to=2.5u
+meas tran isupply avg i(vdd) from=0.3u to=0.5u
 let step = after - before
 let overshoot = 100 * ((step lt 0) * (after - low) + (step gt 0) * (high - after)) / abs(step)
 let step_mv = step * 1e3

@@ -9,7 +9,8 @@ vacq acq_in 0 0
 
 * Fourteen steps of 30 ns (six cycles each) from 20 ns. The tone's amplitude
 * rises geometrically from 2 mVpp to 80 mVpp at the detector, ramped within each
-* step, and each step is fitted over its last three cycles.
+* step, and each step is fitted over its last three cycles. A 200 ps step limit,
+* 25 points a cycle, gives op1db within 0.5% of 100 ps at half the time.
 .param step=30n first=20n growth={exp(ln(40) / 13)}
 vlevel level 0 pwl(0 1m {first} 1m
 + {first + 1 * step} {1m * growth ** 1} {first + 2 * step} {1m * growth ** 2} {first + 3 * step} {1m * growth ** 3}
@@ -19,7 +20,7 @@ vlevel level 0 pwl(0 1m {first} 1m
 + {first + 13 * step} {1m * growth ** 13})
 bstim stim 0 v = {det_incident(2, vgdet, idet_nom)} * v(level) * sin(2 * pi * 200e6 * (time - {first}))
 
-.tran 10p {first + 14 * step} 0 100p
+.tran 10p {first + 14 * step} 0 200p
 
 .control
 save outp outn voc ratio vdd i(vdd) i(v.xdetector.vsense)

@@ -34,17 +34,5 @@ if $biased
 else
   echo "no figures: the supply current is below half its design value"
 end
-
-* Input-referred density against frequency, for the datasheet plots. The noise
-* run leaves its integrated plot current, so the spectrum is one plot back.
-ac dec 10 1meg 10g
-let gain_sweep = mag((v(outp) - v(outn)) / v(voc))
-set sweep_plot = $curplot
-noise v(outp, outn) vstim dec 10 1meg 10g
-setplot previous
-let vn_density = onoise_spectrum / {$sweep_plot}.gain_sweep * 1e9
-set wr_singlescale
-set wr_vecnames
-wrdata noise_density.txt vn_density
 .endc
 .end

@@ -13,7 +13,8 @@ videt idet_in 0 pwl(0 0 {tramp} {vdd})
 vacq acq_in 0 0
 vstim stim 0 0
 
-.tran 2n {tend} 0 5n
+* A 10 ns step limit resolves the settling time to 0.5% of the 2 us allowed
+.tran 2n {tend} 0 10n
 
 .control
 save vdd en_in i(vdd)

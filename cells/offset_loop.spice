@@ -38,7 +38,7 @@ XMCR x enb vr vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.
 
 * output steering
 * The OTA's currents never change. Acquire and hold only move its output branches between x
-* and a dummy node at x's level, so leaving the fast mode or a hold puts no charge on XCI.
+* and a dummy node (vd) that follows x, so leaving the fast mode or a hold puts no charge on XCI.
 XMSA y4a run x vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSB y2a run x vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSC y4a runb vd vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -47,14 +47,23 @@ XMSE y4b acquire x vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.
 XMSF y2b acquire x vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSG y4b acqb vd vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSH y2b acqb vd vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* dummy on x, driven the other way, takes back the channel charge and gate kick of XMSA and XMSB
+XMSX x runb x vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* integrator reference and dummy
-* Replicas of XM3 at its own density, so x balances where XM4A sees XM3's Vds. The dummy takes
-* the steered branches, because up to 1.2 uA into vr would move it about 20 mV.
+* integrator reference
+* A replica of XM3 at its own density, so x balances where XM4A sees XM3's Vds
 XMV1 vr vr vdd vdd sky130_fd_pr__pfet_01v8 W=21 L=8 nf=7 ad=3.48 as=3.48 pd=26.32 ps=26.32
 XMV2 vr ibias vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMV3 vd vd vdd vdd sky130_fd_pr__pfet_01v8 W=21 L=8 nf=7 ad=3.48 as=3.48 pd=26.32 ps=26.32
-XMV4 vd ibias vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* dummy, a unity-gain follower of x
+* The steered branches wait at x's own level, so they share no charge with XCI when they come
+* back. At vr they gave back about 0.3% of the correction at every release. Its offset, some
+* 8 mV sigma, costs 0.03 mV at x.
+XMFT ft pb vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=2 nf=2 ad=1.74 as=2.61 pd=12.58 ps=18.87 $ 4.2 uA, over the 1.2 uA the branches can bring
+XMFA fa x ft vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFB vd vd ft vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFC fa fa vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFD vd fa vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * correction transconductor
 * x and vr sit near 0.55 to 0.71 V, so the pair is PMOS and its currents reach the far ends

@@ -182,10 +182,10 @@ with the two drawn blocks extracted takes about 16 times as long.
      - 0.51
    * - Recovery after a 50 mVpp unipolar burst (ns)
      - 250 max
-     - 135
-     - @BURST_SH@
-     - @BURST_SC@
-     - @BURST_FC@
+     - 127
+     - 185
+     - 185
+     - 112
 
 Over 20 mismatch samples at tt the residual output offset is 0.04 to 2.46 mV
 (5 mV max), where the untrimmed offset that the loop cancels spans -140.8 to

@@ -591,3 +591,84 @@ gate-bias DAC before it was built.
      - medium
      - A range bounded by the rows, and a replica path.
      - Open, with the DAC.
+
+Review of the offset loop as built
+----------------------------------
+
+A reviewer who had no part in the loop read the plan, the cell and its benches,
+and tried to break it with decks of its own on the schematics: headroom at
+every corner and crossing, moderate and repeated strong signals, mode changes
+and power cycles under the co-simulated logic, the correction range, and the
+loop's effect on gain, bandwidth and noise. Test offsets are differential
+currents into the first gain stage's inputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - L1
+     - While held, the parked output branches sat at a replica of vr, not
+       at x. On release they shared charge with the 3.5 pF, about 0.3% of
+       the correction each time. 14 bursts of 100 ns at 50 mVpp, 250 ns
+       apart, left -8.9 mV at the output with 330 mV of offset at tt, and
+       -6.3 mV in mismatch sample 1 at slow_hot.
+     - medium
+     - The dummy node is a unity-gain follower of x, and a dummy switch on
+       x takes back the steering switches' charge. The review's decks
+       (outside the repository) then give -2.9 mV at tt and -3.5 mV in
+       sample 1 at slow_hot after the same bursts, against settled
+       residuals of -2.2 and -2.5 mV.
+     - hold_release row (0.5 mV max) and strong_signal_hold with 300 mV
+       of offset held. Met.
+   * - L2
+     - Unbalanced data just below the hold window is compressed, and its
+       average moves the loop: 60% ones at 13 mVpp moves the correction
+       5.3 mV in 2 us at fast_cold (1.8 to 2.9 mV at 8 to 9 mVpp at tt),
+       and leaves -3.5 mV for some 300 ns after the data. Balanced data
+       moves it under 0.3 mV.
+     - medium
+     - None in this change. A peak and valley midpoint would move the
+       same way, because such data is not symmetric after the couplings.
+       The datasheet states the case. At those amplitudes the eye is many
+       times the offset, and the 15 mV that DR40 leaves at fast_cold
+       covers the residual and this together.
+     - The review's decks. Accepted, stated.
+   * - L3
+     - The integrator's tail is out of saturation at ss, 1.71 V, low
+       resistors (98 mV short at 85 C, 72 mV at 0 C), where the output
+       sits at 0.54 to 0.60 V, and carries 1.0 uA instead of 1.7.
+     - low
+     - None. The loop's corner there is 145 kHz against the coupling
+       corner's 3.7 MHz, and 300 mV settles in 1.7 and 2.0 us.
+     - loop bench at the crossings (doc/crossings.rst). Accepted.
+   * - L4
+     - The ready_offset row read the output on the ready clock, before the
+       loop leaves its acquiring residual for its normal one (1.06 mV at
+       ready, -2.46 mV settled, in sample 1).
+     - low
+     - The row takes the largest offset from ready to 2 us later.
+     - ready_offset row. Met.
+   * - L5
+     - 170 nA of test offset gave 251 mV at fast_cold, not the 290 mV
+       the acquisition bench said.
+     - low
+     - 150 nA at tt, slow_hot and slow_cold and 190 nA at fast_cold, 280
+       to 350 mV, in two rows.
+     - acquisition_settling rows. Met.
+
+Checked and found sound: every other loop device keeps 122 mV or more above
+Vdsat at the corners and crossings; the correction range is 276 mV or more at
+the output in either sign at every corner and crossing (4.65 sigma of the
+correction's spread or more); the residual over 20 samples at each of the four
+corners is 2.50 mV at most; sample 1 has the largest offset and the acquisition
+bench draws the same mismatch as the offset bench; no hold sticks with ±170 nA
+of offset at any corner, and over 20 us of hold the state moves 2 uV/us at
+most; a detector-mode change while running settles inside its 16-clock wait;
+after a power cycle acquire rises again, the integrator is reset and the offset
+at ready repeats; with and without the loop the gain is within 0.01 dB, the
+bandwidth within 2 MHz and the noise at 100 MHz the same.

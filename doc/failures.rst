@@ -419,3 +419,15 @@ of 5.73 us, so the landed wake run gave the circuit about 3.1 us instead of
 5.1 us to start. The acquisition bench found it, because it checks that ready
 comes exactly 256 clocks after en. Both benches now take the clock from an XSPICE
 oscillator (d_osc), whose edges are digital events and reach Icarus once each.
+
+Hold release sharing charge with the integrator
+-----------------------------------------------
+
+The parked branches first waited at vd, a replica of vr, while x sits up to
+0.3 V away from vr when the loop holds a large correction. On release their
+10 to 15 fF shared charge with the 3.5 pF, about 0.3% of the correction each
+time, so repeated strong bursts walked the correction back toward zero. The
+review's 14 bursts left -8.9 mV at the output with 330 mV of offset at tt. vd is
+now a unity-gain follower of x, and a minimum dummy switch on x, driven against
+the steering switches, takes back their channel charge and gate kick. The same
+bursts leave the output within 1 mV of its settled residual.

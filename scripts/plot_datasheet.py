@@ -130,7 +130,7 @@ def gain(data, commit, out):
 
 
 def noise(data, commit, out):
-    runs = [Run(data, "noise", corner) for corner in ("tt", "slow_hot")]
+    runs = [Run(data, "noise_density", corner) for corner in ("tt", "slow_hot")]
     fig, axes = canvas("Input-referred noise density")
     for run in runs:
         figure_nv = run.figure("vn_nv")

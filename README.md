@@ -63,10 +63,10 @@ integrator. Nothing inside the OTA changes between the two bandwidths, so leavin
 A strong burst clips the output, and the average of a clipped, unbalanced pattern is not its offset. A window
 detector compares each output with its own 200 kohm average less about 90 mV and holds the loop while either
 output dips about 100 mV below it, which 2 mVpp data never does. The hold steers the OTA's output branches to a
-dummy node at the integrator's level, so the capacitor keeps its charge, and a stretcher keeps it for about 150 ns
-after the last dip, over the coupling's recovery. A static offset never holds the loop, because each output is
-compared with its own average, and acquire overrides the hold. The loop draws about 80 uA (0.14 mW with its
-reference in bias_gen).
+unity-gain follower of the integrator's node, so the capacitor keeps its charge and gets none back on release,
+and a stretcher keeps the hold for about 150 ns after the last dip, over the coupling's recovery. A static offset
+never holds the loop, because each output is compared with its own average, and acquire overrides the hold. The
+loop draws about 80 uA (0.15 mW with its reference in bias_gen).
 
 The detector current is a sixteenth of that Vgs/R current, 3.07 uA at tt. The current-driven responsivity goes
 as 1/(1 - Id/Isat), and the bench detector's isat is 6.25 uA at its gate bias of 0.4 V, so the design holds
