@@ -1,4 +1,4 @@
-.. Written by 'make datasheet-table' (scripts/datasheet_table.py) from the signoff run of commit 3a47717
+.. Written by 'make datasheet-table' (scripts/datasheet_table.py) from the signoff run of commit 92208f0
 
 .. list-table::
    :header-rows: 1
@@ -13,41 +13,41 @@
      - Source
    * - Mid-band gain at 100 MHz, detector open-circuit voltage to buffer output, loading included
      - 26 dB min
-     - 34.57
-     - 34.94
-     - 36.66
-     - 32.97
-     - +6.97 dB
+     - 34.56
+     - 34.93
+     - 36.65
+     - 32.96
+     - +6.96 dB
      - ftd_stage and gain_stage extracted, other blocks schematic
    * - -3 dB bandwidth, first stage and first gain stage extracted, other blocks with estimated wire loads
      - 1 GHz min
-     - 1.675
-     - 1.458
-     - 1.525
-     - 1.872
-     - +0.458 GHz
+     - 1.673
+     - 1.455
+     - 1.523
+     - 1.87
+     - +0.455 GHz
      - ftd_stage and gain_stage extracted, other blocks schematic
    * - -3 dB bandwidth, stretch goal, extracted as above
      - 1.5 GHz min, stretch
-     - 1.675
-     - 1.458
-     - 1.525
-     - 1.872
-     - -0.0419 GHz
+     - 1.673
+     - 1.455
+     - 1.523
+     - 1.87
+     - -0.0446 GHz
      - ftd_stage and gain_stage extracted, other blocks schematic
    * - Gain peaking above the mid-band gain
      - 1.5 dB max
-     - 0.00857
-     - 0.00142
-     - 0.00245
-     - 0.02423
+     - 0.00852
+     - 0.0014
+     - 0.00242
+     - 0.02415
      - +1.48 dB
      - ftd_stage and gain_stage extracted, other blocks schematic
    * - Input-referred noise at 100 MHz, Rch noiseless, bias resistor and current source counted
      - 3.5 nV/rtHz max
      - 2.733
      - 3.187
-     - 2.431
+     - 2.43
      - 2.661
      - +0.313 nV/rtHz
      - ftd_stage and gain_stage extracted, other blocks schematic
@@ -55,41 +55,41 @@
      - 2.5 nV/rtHz max, stretch
      - 2.733
      - 3.187
-     - 2.431
+     - 2.43
      - 2.661
      - -0.687 nV/rtHz
      - ftd_stage and gain_stage extracted, other blocks schematic
    * - Output 1 dB compression at 200 MHz
      - 400 mVppd min
-     - 889.2
-     - 897.5
-     - 751.1
-     - 904
-     - +351 mVppd
+     - 883.9
+     - 892.3
+     - 747.1
+     - 899.1
+     - +347 mVppd
      - ftd_stage and gain_stage extracted, other blocks schematic
    * - Output 1 dB compression at 200 MHz in every mismatch sample, offsets untrimmed
      - 400 mVppd min
-     - 820.5 to 984.5
+     - 803.3 to 944.9
      -
      -
      -
-     - +421 mVppd
+     - +403 mVppd
      - ftd_stage and gain_stage extracted, other blocks schematic
    * - Total power of all five blocks, from a transient
      - 43 mW max
-     - 40.01
+     - 40.15
      -
      -
      -
-     - +2.99 mW
+     - +2.85 mW
      - ftd_stage and gain_stage extracted, other blocks schematic
    * - Real-number model gain against the transistors at 100 MHz, parameters from block runs at the same corner
      - 1 dB max
-     - 0.019
+     - 0.016
      - 0.018
-     - 0.034
-     - 0.014
-     - +0.966 dB
+     - 0.036
+     - 0.016
+     - +0.964 dB
      - model against the transistors
    * - Whole circuit from power-up under its control logic, through a mode change, bits received wrong
      - 0 bits max
@@ -109,11 +109,11 @@
      - ftd_stage and gain_stage extracted, other blocks schematic
    * - Beta-multiplier bias settled after the supply ramps, fast and slow ramp
      - 2 us max
-     - 0.9645 to 0.967
-     - 1.147 to 1.158
-     - 1.08 to 1.08
-     - 0.8132 to 0.8156
-     - +0.842 us
+     - 0.9946 to 0.9946
+     - 1.177 to 1.177
+     - 1.093 to 1.093
+     - 0.8343 to 0.836
+     - +0.823 us
      - ftd_stage and gain_stage extracted, other blocks schematic
    * - Control logic self-checking bench around the model, failed checks
      - 0 checks max
@@ -133,19 +133,19 @@
      - RTL with the model, Icarus
    * - Worst setup slack of the routed control logic, slow and fast corners, 5% derate
      - 0 ns min
-     - 11.49
+     - 11.3
      -
      -
      -
-     - +11.5 ns
+     - +11.3 ns
      - routed logic, OpenROAD
    * - Worst hold slack of the routed control logic, slow and fast corners, 5% derate
      - 0 ns min
-     - 0.0946
+     - 0.0961
      -
      -
      -
-     - +0.0946 ns
+     - +0.0961 ns
      - routed logic, OpenROAD
    * - Violations left by the detailed router on the control logic
      - 0 violations max
@@ -173,25 +173,25 @@
      - ftd_stage and gain_stage extracted, other blocks schematic
    * - The same ratio in every mismatch sample
      - 0.3 to 0.85
-     - 0.4722 to 0.53
+     - 0.4532 to 0.5242
      -
      -
      -
-     - +0.172
+     - +0.153
      - ftd_stage and gain_stage extracted, other blocks schematic
    * - Supply rejection at 10 and 100 MHz, the lower of the two, referred to the detector open-circuit voltage
      - 40 dB min
-     - 49.47
+     - 49.48
      - 51.79
      - 51.37
-     - 47.21
-     - +7.21 dB
+     - 47.22
+     - +7.22 dB
      - ftd_stage and gain_stage extracted, other blocks schematic
    * - Supply current 1 us after en falls
      - 1 uA max
-     - 0.02952
-     - 0.05367
-     - 0.02757
-     - 0.02122
-     - +0.946 uA
+     - 0.05502
+     - 0.08634
+     - 0.05324
+     - 0.0458
+     - +0.914 uA
      - ftd_stage and gain_stage extracted, other blocks schematic

@@ -303,7 +303,8 @@ extracted runs named in the README, unless a bench is named here.
      - medium
      - bias_gen pulls every mirror input and the detector reference to its
        rail while en is low.
-     - powerdown row at every corner. 0.021 to 0.054 uA. Met.
+     - powerdown row at every corner. 0.046 to 0.086 uA (CI run of
+       92208f0). Met.
    * - DR22
      - A replica of the detector FET cannot be judged against the bench
        detector.
@@ -432,7 +433,8 @@ Vgs/R loop and its copy), at the worst corner and crossing of each case.
      - medium
      - With en low, pull p2 and p2f to vdd and the L 2 diode's gate to
        vss, and cut the feed into the sense device.
-     - Power-down row at every corner. 0.021 to 0.054 uA. Met.
+     - Power-down row at every corner. 0.046 to 0.086 uA (CI run of
+       92208f0). Met.
    * - T4
      - 1/16 of the loop's 50.1 uA is 3.13 uA (Id/Isat 0.50), not the
        3.4 uA (0.55) stated. Both lie inside the window, 0.38 to 0.64 or
@@ -660,6 +662,12 @@ currents into the first gain stage's inputs.
      - 150 nA at tt, slow_hot and slow_cold and 190 nA at fast_cold, 280
        to 350 mV, in two rows.
      - acquisition_settling rows. Met.
+   * - L6
+     - The README and datasheet gave 0.021 to 0.054 uA of power-down
+       current, from a run before the loop.
+     - low
+     - 0.046 to 0.086 uA, from the CI run of 92208f0.
+     - powerdown row. Met.
 
 Checked and found sound: every other loop device keeps 122 mV or more above
 Vdsat at the corners and crossings; the correction range is 276 mV or more at

@@ -66,11 +66,11 @@ output dips about 100 mV below it, which 2 mVpp data never does. The hold steers
 unity-gain follower of the integrator's node, so the capacitor keeps its charge and gets none back on release,
 and a stretcher keeps the hold for about 150 ns after the last dip, over the coupling's recovery. A static offset
 never holds the loop, because each output is compared with its own average, and acquire overrides the hold. The
-loop draws about 80 uA (0.15 mW with its reference in bias_gen).
+loop draws about 80 uA with its reference in bias_gen.
 
 The detector current is a sixteenth of that Vgs/R current, 3.07 uA at tt. The current-driven responsivity goes
 as 1/(1 - Id/Isat), and the bench detector's isat is 6.25 uA at its gate bias of 0.4 V, so the design holds
-Id/Isat between 0.3 and 0.85. It measures 0.38 to 0.60 over the corners and crossings and 0.47 to 0.53 over 20
+Id/Isat between 0.3 and 0.85. It measures 0.38 to 0.60 over the corners and crossings and 0.45 to 0.52 over 20
 mismatch samples. The bench detector's isat follows the square of its overdrive, so with the highest current of
 the corners and samples the mode stays in triode (Id/Isat at most 0.85) for gate biases of 0.382 V and up, and
 the whole window holds from 0.382 to 0.414 V. A gate-bias DAC that moves the bias further needs a current that
@@ -78,37 +78,38 @@ follows it.
 
 ## Results
 
-The figures below come from `signoff run signoff/readout.toml` and `signoff run signoff/crossings.toml` in the
-CI run of commit 3a47717 (run folders build/signoff/NAME/spec/BENCH/CORNER). In those runs the ft doubler and
-the gain stages are simulated from their extracted layouts (Magic, capacitance only), and the bias, the detector
-current source and the buffer as schematics with estimated wire loads and junction areas. The corners are tt
-(1.8 V, 27 C), slow_hot (ss, 1.71 V, 85 C, resistors high), slow_cold (ss, 1.71 V, 0 C, resistors high) and
-fast_cold (ff, 1.89 V, 0 C, resistors low).
+The figures below come from the CI run of commit 92208f0 (`.ci/run` in a fresh clone with an empty HOME), which
+ran `signoff run` on every configuration in signoff/ (run folders build/signoff/NAME/spec/BENCH/CORNER). In
+signoff/readout.toml and signoff/crossings.toml the ft doubler and the gain stages are simulated from their
+extracted layouts (Magic, capacitance only), and the bias, the detector current source, the buffer and the
+offset loop as schematics with estimated wire loads and junction areas. signoff/loop.toml simulates every block
+from its schematic. The corners are tt (1.8 V, 27 C), slow_hot (ss, 1.71 V, 85 C, resistors high), slow_cold (ss,
+1.71 V, 0 C, resistors high) and fast_cold (ff, 1.89 V, 0 C, resistors low).
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | Bench |
 |---|---|---|---|---|---|---|
-| Mid-band gain at 100 MHz | 26 dB min | 34.57 | 34.94 | 36.66 | 32.97 | ac |
-| -3 dB bandwidth, drawn blocks extracted | 1.0 GHz min | 1.675 | 1.458 | 1.525 | 1.872 | ac |
+| Mid-band gain at 100 MHz | 26 dB min | 34.56 | 34.93 | 36.65 | 32.96 | ac |
+| -3 dB bandwidth, drawn blocks extracted | 1.0 GHz min | 1.673 | 1.455 | 1.523 | 1.870 | ac |
 | Gain peaking | 1.5 dB max | 0.009 | 0.001 | 0.002 | 0.024 | ac |
 | Input-referred noise at 100 MHz | 3.5 nV/rtHz max | 2.73 | 3.19 | 2.43 | 2.66 | noise |
-| Output 1 dB compression at 200 MHz | 400 mVppd min | 889 | 897 | 751 | 904 | compression |
-| Same, 20 mismatch samples at tt | 400 mVppd min | 821 to 985 | | | | compression |
-| Total power | 43 mW max | 40.0 | | | | power |
-| Start-up, ramps of 10 ns and 10 us, then en off and on twice | 2 us max | 0.97 | 1.16 | 1.08 | 0.82 | startup |
-| Link, PRBS-7 at 1 Gb/s, 2 mVpp at the detector | 0 bits | 0 | 0 | 0 | 0 | link |
+| Output 1 dB compression at 200 MHz | 400 mVppd min | 884 | 892 | 747 | 899 | compression |
+| Same, 20 mismatch samples at tt | 400 mVppd min | 803 to 945 | | | | compression |
+| Total power | 43 mW max | 40.2 | | | | power |
+| Start-up, ramps of 10 ns and 10 us, then en off and on twice | 2 us max | 0.99 | 1.18 | 1.09 | 0.84 | startup |
+| Link, PRBS-7 at 1 Gb/s, 2 mVpp at the detector, decided at zero | 0 bits | 0 | 0 | 0 | 0 | link |
 | Wake-up under the control logic | 0 bits | 0 | | | | wake |
 | Id/Isat of the detector current | 0.3 to 0.85 | 0.491 | 0.402 | 0.436 | 0.594 | ac |
-| Same, 20 mismatch samples at tt | 0.3 to 0.85 | 0.472 to 0.530 | | | | compression |
+| Same, 20 mismatch samples at tt | 0.3 to 0.85 | 0.453 to 0.524 | | | | compression |
 | Supply rejection at 10 and 100 MHz, referred to the detector | 40 dB min | 49.5 | 51.8 | 51.4 | 47.2 | psrr |
-| Supply current 1 us after en falls | 1 uA max | 0.030 | 0.054 | 0.028 | 0.021 | powerdown |
+| Supply current 1 us after en falls | 1 uA max | 0.055 | 0.086 | 0.053 | 0.046 | powerdown |
 | Overshoot of the Vgs/R loop's step response | 20% max | 0.62 | 0.76 | 0.59 | 0.59 | bias_loop |
-| Model gain against the transistors at 100 MHz | 1 dB max | 0.019 | 0.018 | 0.034 | 0.014 | model |
+| Model gain against the transistors at 100 MHz | 1 dB max | 0.016 | 0.018 | 0.036 | 0.016 | model |
 | Failed checks of the logic bench around the model | 0 | 0 | | | | logic |
 | Unknown outputs after reset | 0 | 0 | | | | logic |
-| Worst setup slack of the routed control logic | 0 ns min | 11.49 | | | | flow |
-| Worst hold slack of the routed control logic | 0 ns min | 0.095 | | | | flow |
+| Worst setup slack of the routed control logic | 0 ns min | 11.30 | | | | flow |
+| Worst hold slack of the routed control logic | 0 ns min | 0.096 | | | | flow |
 | Route violations of the control logic | 0 | 0 | | | | flow |
-| Bandwidth, stretch | 1.5 GHz | 1.675 | 1.458 | 1.525 | 1.872 | ac, missed at slow_hot |
+| Bandwidth, stretch | 1.5 GHz | 1.673 | 1.455 | 1.523 | 1.870 | ac, missed at slow_hot |
 | Noise, stretch | 2.5 nV/rtHz | 2.73 | 3.19 | 2.43 | 2.66 | noise, missed at three corners |
 
 Every binding row in this table is met, and the stretch rows gate nothing. The noise stretch is not reached:
@@ -117,33 +118,43 @@ rests on the kit's flicker model for nfet_01v8_lvt, extrapolated four to five de
 `make noise-sensitivity` reruns the noise bench with that fit changed (doc/noise_sensitivity.rst). At ss, 85 C,
 1.71 V and low resistors the noise is 3.42 nV/rtHz with the low-threshold flicker noise extrapolated as 1/f from
 10 kHz, and 3.92 with nfet_01v8's fit, so the row holds unless the low-threshold devices' flicker power at 100 MHz
-is some 78 times the kit's or more. On the
-schematics alone (`signoff sim signoff/readout.toml ac --schematic`) the bandwidth is 1.897, 1.664, 1.733 and
-2.107 GHz at the four corners, so extraction costs about 12%. The untrimmed output offset over the 20 samples
-spans -94 to +117 mV (53 mV rms).
+is some 78 times the kit's or more. On the schematics alone the bandwidth was 1.897, 1.664, 1.733 and 2.107 GHz
+at the four corners (`signoff sim signoff/readout.toml ac --schematic`, recorded at commit 71af49f, before the
+offset loop), so extraction cost about 12%.
 
-Since that run readout_ctrl has gained its acquire output (Control logic). On commit 777b1c0,
-`signoff sim signoff/readout.toml logic --corner tt` gives the same logic rows, and `signoff sim
-signoff/readout.toml flow --corner tt` gives a setup slack of 11.30 ns, a hold slack of 0.096 ns and no route
-violations. The wake row is not met at that commit. The wake bench still co-simulates readout_ctrl with three
-outputs, and `signoff sim signoff/readout.toml wake --corner tt` gave no figure, because ngspice warns of
-mismatched co-simulator output counts (3 of 4). The other rows were not rerun.
+The offset loop has its own rows in signoff/loop.toml, every block a schematic:
+
+| Row | Limit | tt | slow_hot | slow_cold | fast_cold | Bench |
+|---|---|---|---|---|---|---|
+| Loop corner over the coupling corner, normal bandwidth | 0.1 max | 0.068 | 0.056 | 0.067 | 0.070 | loop |
+| Overshoot of the step response, normal / acquiring (%) | 20 max | 0 / 11.1 | 0 / 5.5 | 0 / 9.5 | 0 / 13.3 | loop |
+| Residual output offset, 20 mismatch samples at tt | 5 mV max | 0.01 to 2.51 | | | | offset |
+| Settling from en to 5 mV, about 300 mV of test offset, either sign | 3.5 us max | 2.12 | 2.90 | 2.84 | 1.76 | acquisition |
+| Largest output offset in the 2 us after ready, samples 1 and 2 | 10 mV max | 2.45 | | | | acquisition |
+| Correction's change over 2 us of 50 mVpp with 60% ones, no offset / 300 mV held | 2 mV max | 1.01 / 0.87 | 0.76 / 0.67 | 0.65 / 0.54 | 1.28 / 1.02 | hold |
+| Step of the correction as the hold lets go, 300 mV held | 0.5 mV max | 0.24 | 0.19 | 0.23 | 0.27 | hold |
+| Link decided at zero, 20 mismatch samples at fast_cold | 0 bits | | | | 0 | link |
+| Recovery after a 50 mVpp unipolar burst | 250 ns max | 127 | 185 | 185 | 109 | burst |
+
+The untrimmed offset that the loop cancels spans -140.8 to +104.4 mV over the 20 samples at tt (69 mV rms), and
+sample 1 has the largest, so the ready_offset row runs samples 1 and 2.
 
 signoff/crossings.toml holds the crossings of the specification's ranges that the locked corners leave out, with
 the drawn blocks extracted as above:
 
 | Row | Limit | ss, 85 C, 1.71 V, R low | ss, 0 C, 1.71 V, R low | ff, 85 C, 1.71 V, R low | ff, 85 C, 1.71 V, R high |
 |---|---|---|---|---|---|
-| Gain (dB) | 26 min | 32.03 | 33.56 | 30.56 | 32.81 |
-| Peaking (dB) | 1.5 max | 0.024 | 0.029 | 0.020 | 0.001 |
+| Gain (dB) | 26 min | 32.02 | 33.55 | 30.55 | 32.80 |
+| Peaking (dB) | 1.5 max | 0.024 | 0.028 | 0.020 | 0.001 |
 | Noise (nV/rtHz) | 3.5 max | 3.41 | 2.71 | 3.40 | 3.23 |
-| op1db (mVppd) | 400 min | 1142 | 933 | 1024 | 831 |
-| Id/Isat | 0.3 to 0.85 | 0.565 | 0.604 | 0.536 | 0.382 |
-| Supply rejection (dB) | 40 min | 47.7 | 47.8 | 47.5 | 51.1 |
-| Start-up (us) | 2 max | 0.91 | 0.85 | 0.90 | 1.14 |
+| op1db (mVppd) | 400 min | 1136 | 927 | 1018 | 826 |
+| Id/Isat | 0.3 to 0.85 | 0.566 | 0.604 | 0.536 | 0.382 |
+| Supply rejection (dB) | 40 min | 47.7 | 47.9 | 47.5 | 51.1 |
+| Start-up (us) | 2 max | 0.87 to 1.15 over the four | | | |
 
-Each block's own bench was also run once at every crossing (`make crossings`), and doc/crossings.rst holds
-those figures. The mismatch, the link and the wake were not run at the crossings.
+Each block's own bench, and the offset loop's corner and step bench, was also run once at every crossing
+(`make crossings` at commit 6a21076, schematics), and doc/crossings.rst holds those figures. The mismatch, the
+link and the wake were not run at the crossings.
 
 The drawn blocks have their own configurations, each with one row on the block alone:
 
@@ -156,11 +167,11 @@ Both pass DRC (KLayout and Magic), LVS and extraction with SIGNOFF PASS, and the
 stage is caught by LVS. The plan's first-cut target of 125 fF for the doubler's input capacitance was given up
 for noise, as doc/failures.rst explains.
 
-CI (`.ci/run` in a fresh clone with an empty HOME) took 26 min 23 s on 8 cores for that commit, and every
-configuration gave SIGNOFF PASS, readout with its four planted faults caught (the fifth, acquire_held_after_ready,
-came later and has not been through CI). CI at commit 8fe654b, which
-changes only the logic benches' shared tasks and the datasheet, took 27 min 4 s and gave the same figures. signoff/pending is empty. The
-model row compares the real-number model with the same transistor chain, the logic rows come from Icarus and
+The CI run took 25 min 42 s on 8 cores (`make test` 1538 s, 10,140 CPU-s in all), with the five configurations
+running side by side, and every configuration gave SIGNOFF PASS: readout with its four planted faults caught (no_bias_startup,
+buffer_from_second_stage, ready_early_after_mode_change, acquire_held_after_ready), loop with its two
+(held_startup_counter, offset_loop_wrong_sign), and gain_stage with its layout fault. signoff/pending is empty.
+The model row compares the real-number model with the same transistor chain, the logic rows come from Icarus and
 the flow rows from the routed control logic at the flow's own slow and fast corners. doc/datasheet.rst gives
 the same rows with their margins.
 
@@ -174,11 +185,13 @@ sample is not beyond a quarter of the swing that 26 dB would give on the correct
 nothing. For example, a clean 40 mVpp eye gets every zero wrong with +15 mV of offset and every one wrong
 with -15 mV.
 
-The link and wake figures in the table above come from the checker as it was in that CI run, which decided at
-the mean of the counted samples. With decisions at zero, `signoff sim signoff/readout.toml link --corner tt`
-at commit b9bf8e5 gave 0 wrong bits of 127, with a mean of -0.005 mV (extracted as above). The
-other corners and the wake bench were not rerun. Both benches run without mismatch, so the untrimmed offset
-above is not in their figures.
+The wake and acquisition benches co-simulate readout_ctrl in Icarus through d_cosim, with the 50 MHz clock from an
+XSPICE oscillator (d_osc), because a clock brought in through an adc_bridge reaches Icarus twice at most edges
+(doc/failures.rst). The acquisition bench prints no figure unless ready comes 256 clocks after en.
+
+The link, wake and burst figures above come from this checker. The link and wake benches run without mismatch;
+the link_mismatch row of signoff/loop.toml runs the link bench in 20 mismatch samples at fast_cold, where the eye
+is smallest, so the residual offset after the loop is in those figures.
 
 ### Burst recovery
 
@@ -192,15 +205,10 @@ every data bit at zero with the margin of scripts/bits.py and prints recovery_ns
 burst to the end of the last wrong data bit, both at the source. It takes the latency from the last 127 bits,
 and if any of those is wrong it prints no figure, because the record then does not show the recovery.
 
-| Row | Limit | tt | slow_cold | Bench |
-|---|---|---|---|---|
-| burst_recovery, time to the last wrong bit after the burst | 250 ns max | 133 | 185 | burst |
-
-These come from `signoff sim signoff/readout.toml burst --corner tt -j 2` and the same at slow_cold, at
-commit e1eea10, with the drawn blocks extracted as above. The runs took 4 min 25 s and 4 min 30 s of CPU
-(4 min 52 s and 4 min 45 s of wall time). 64 and 72 of the 400 data bits were wrong, the last of them zeros
-sampled while the output's baseline was still 10 mV or more high. The row applies at every corner, but
-slow_hot and fast_cold were not run yet.
+The row is in signoff/loop.toml, on the schematics, because an extracted run took 4 min 25 s of CPU. The CI run
+of 92208f0 gave 127, 185, 185 and 109 ns at tt, slow_hot, slow_cold and fast_cold (250 ns max). With the drawn
+blocks extracted and before the offset loop, `signoff sim signoff/readout.toml burst --corner tt` gave 133 ns at
+commit e1eea10, and 135 ns with the loop at 4c0b531.
 
 ## Model
 
@@ -223,7 +231,7 @@ rows, the verdict is SIGNOFF OPEN at best.
 
 ```
 make            # typical-corner characterisation of the whole circuit, with its table
-make test       # layouts, control-logic test, unit tests, then signoff run on each configuration
+make test       # layouts, control-logic test, unit tests, then signoff run on each configuration, side by side
 make crossings  # each block's own bench at the four crossings, written to doc/crossings.rst
 make plots      # pictures of the drawn blocks in doc/
 make datasheet-plots  # signoff sim runs for the datasheet, plotted into doc/plots/
@@ -235,7 +243,17 @@ make noise-sensitivity  # the noise bench with other flicker fits, written to do
 lists every signal device's operating point and margin above Vdsat and the doubler's load drop, and must run
 with `--schematic`, because extraction renumbers devices. signoff/crossings.toml carries it too, for the
 crossings. The block benches are tb_det_bias, tb_ftd_stage, tb_gain_stage, tb_sf_buffer and
-tb_bias_gen.
+tb_bias_gen, and the offset loop's are in signoff/loop.toml: loop (corner and step response), offset (residual
+and the offset it cancels), acquisition (power-up under the co-simulated logic), hold (a strong unbalanced burst),
+window (where the hold engages, for the datasheet) and burst (recovery after a strong burst). The
+configurations are:
+
+| Configuration | Netlists | What it judges |
+|---|---|---|
+| signoff/readout.toml | ftd_stage and gain_stage extracted, the rest schematics | every locked row of the specification, the detector current, supply rejection, power-down, the Vgs/R loop |
+| signoff/crossings.toml | as readout | the rows that the crossings of the ranges need |
+| signoff/loop.toml | schematics | the offset loop, the link in mismatch samples, the burst recovery |
+| signoff/ftd_stage.toml, signoff/gain_stage.toml | drawn | DRC, LVS, extraction and one row each |
 
 ## Ports
 
