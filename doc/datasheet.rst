@@ -301,10 +301,9 @@ PRBS-15 at 2 mVpp the model at tt received 1 bit of 32,267 wrong, at 1 mVpp 70
 
 *Strong bursts.* A 50 mVpp unipolar burst of 100 ns at 1 Gb/s shifts the
 output's baseline through both couplings, and 2 mVpp data that follows it,
-decided at zero, is received wrong for 127, 185, 185 and 109 ns at tt,
-slow_hot, slow_cold and fast_cold (burst_recovery row, 250 ns max, in the CI
-run's signoff/loop.toml, schematics). The offset loop holds through such a
-burst and for about 150 ns after it.
+decided at zero, is received wrong for the recovery times in the table under
+Offset cancellation (burst_recovery row, 250 ns max). The offset loop holds
+through such a burst and for about 150 ns after it.
 
 *Moderate unbalanced data.* Below the hold window the loop integrates what it
 sees. Balanced data moves it very little, but data with 60% ones at 8 to
@@ -347,12 +346,10 @@ at 100 MHz is some 78 times the kit's fit or more.
 ngspice's devices are silent in transient, so the link and model bit errors
 include noise only where the model adds it.
 
-*Offset.* There is no trim. The untrimmed offset of the gain stages and the
-buffer, -140.8 to +104.4 mV over 20 mismatch samples at tt, is cancelled by the
-offset loop to 2.51 mV at most (offset bench in the CI run's signoff/loop.toml,
-schematics), and the link at fast_cold gets every bit right, decided at zero,
-in all 20 samples. The link and wake benches decide every bit at zero
-differential output, as a slicer does.
+*Offset.* There is no trim. The offset loop cancels the untrimmed offset of
+the gain stages and the buffer, with the residual and the link in mismatch
+samples given under Offset cancellation. The link and wake benches decide every
+bit at zero differential output, as a slicer does.
 
 What changed against the 130 nm receiver
 ----------------------------------------

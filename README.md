@@ -129,7 +129,7 @@ The offset loop has its own rows in signoff/loop.toml, every block a schematic:
 | Loop corner over the coupling corner, normal bandwidth | 0.1 max | 0.068 | 0.056 | 0.067 | 0.070 | loop |
 | Overshoot of the step response, normal / acquiring (%) | 20 max | 0 / 11.1 | 0 / 5.5 | 0 / 9.5 | 0 / 13.3 | loop |
 | Residual output offset, 20 mismatch samples at tt | 5 mV max | 0.01 to 2.51 | | | | offset |
-| Settling from en to 5 mV, about 300 mV of test offset, either sign | 3.5 us max | 2.12 | 2.90 | 2.84 | 1.76 | acquisition |
+| Settling from en to 5 mV, about 300 mV of test offset, worse sign | 3.5 us max | 2.12 | 2.90 | 2.84 | 1.76 | acquisition |
 | Largest output offset in the 2 us after ready, samples 1 and 2 | 10 mV max | 2.45 | | | | acquisition |
 | Correction's change over 2 us of 50 mVpp with 60% ones, no offset / 300 mV held | 2 mV max | 1.01 / 0.87 | 0.76 / 0.67 | 0.65 / 0.54 | 1.28 / 1.02 | hold |
 | Step of the correction as the hold lets go, 300 mV held | 0.5 mV max | 0.24 | 0.19 | 0.23 | 0.27 | hold |
@@ -168,8 +168,8 @@ stage is caught by LVS. The plan's first-cut target of 125 fF for the doubler's 
 for noise, as doc/failures.rst explains.
 
 The CI run took 25 min 42 s on 8 cores (`make test` 1538 s, 10,140 CPU-s in all), with the five configurations
-running side by side, and every configuration gave SIGNOFF PASS: readout with its four planted faults caught (no_bias_startup,
-buffer_from_second_stage, ready_early_after_mode_change, acquire_held_after_ready), loop with its two
+running side by side, and every configuration gave SIGNOFF PASS: readout with its four planted faults caught
+(no_bias_startup, buffer_from_second_stage, ready_early_after_mode_change, acquire_held_after_ready), loop with its two
 (held_startup_counter, offset_loop_wrong_sign), and gain_stage with its layout fault. signoff/pending is empty.
 The model row compares the real-number model with the same transistor chain, the logic rows come from Icarus and
 the flow rows from the routed control logic at the flow's own slow and fast corners. doc/datasheet.rst gives
@@ -205,8 +205,8 @@ every data bit at zero with the margin of scripts/bits.py and prints recovery_ns
 burst to the end of the last wrong data bit, both at the source. It takes the latency from the last 127 bits,
 and if any of those is wrong it prints no figure, because the record then does not show the recovery.
 
-The row is in signoff/loop.toml, on the schematics, because an extracted run took 4 min 25 s of CPU. The CI run
-of 92208f0 gave 127, 185, 185 and 109 ns at tt, slow_hot, slow_cold and fast_cold (250 ns max). With the drawn
+The row is in signoff/loop.toml, on the schematics, because an extracted run took 4 min 25 s of CPU, and its
+figures are in the offset loop's table under Results. With the drawn
 blocks extracted and before the offset loop, `signoff sim signoff/readout.toml burst --corner tt` gave 133 ns at
 commit e1eea10, and 135 ns with the loop at 4c0b531.
 
